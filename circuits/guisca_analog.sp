@@ -1,0 +1,98 @@
+.subckt guisca_analog vdd vss ref_in clk_out clk_logic b0 b1 b2 b3 en1 en2 en3 en4 en5 en6 en7 en8 hold early late long
+
+* reference and line
+xref vdd vss ref_in ref_line ref_div ref_buffer
+xline vdd vss ref_line t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line
+xlbias vdd vss vctrl vfast vbn vbp icp_n icp_p line_bias
+
+* loop
+xbias vdd vss nbias pbias bias
+xpfd vdd vss t0 t8 hold up upb dn dnb pfd
+xcp vdd vss up upb dn dnb vctrl icp_n icp_p nbias charge_pump
+xlf vdd vss vctrl hold vfast loop_filter
+
+* logic clock and decisions
+xdiv vdd vss ref_div clk_logic tspc_div2
+xsampler vdd vss t0 t2 t7 t8 clk_logic early late long phase_sampler
+
+* multiplier
+xretime vdd vss t2 t6 en1 en2 en3 en4 en5 en6 en7 en8 en_tap1 en_tap2 en_tap3 en_tap4 en_tap5 en_tap6 en_tap7 en_tap8 enable_retime
+xdet0 vdd vss t0 vss p0 transition_detector
+xdet1 vdd vss t1 en_tap1 p1 transition_detector
+xdet2 vdd vss t2 en_tap2 p2 transition_detector
+xdet3 vdd vss t3 en_tap3 p3 transition_detector
+xdet4 vdd vss t4 en_tap4 p4 transition_detector
+xdet5 vdd vss t5 en_tap5 p5 transition_detector
+xdet6 vdd vss t6 en_tap6 p6 transition_detector
+xdet7 vdd vss t7 en_tap7 p7 transition_detector
+xdet8 vdd vss t8 en_tap8 p8 transition_detector
+xcomb vdd vss p1 p2 p3 p4 p5 p6 p7 p8 toggle edge_combiner
+xclkbuf vdd vss toggle clk_out clock_buffer
+
+* tap load fill
+* every tap sees one detector and two clkbuf_1 inputs; these make up the taps with fewer users
+xfill1a t1 vss vss vdd vdd fill1a sky130_fd_sc_hd__clkbuf_1
+xfill1b t1 vss vss vdd vdd fill1b sky130_fd_sc_hd__clkbuf_1
+xfill3a t3 vss vss vdd vdd fill3a sky130_fd_sc_hd__clkbuf_1
+xfill3b t3 vss vss vdd vdd fill3b sky130_fd_sc_hd__clkbuf_1
+xfill4a t4 vss vss vdd vdd fill4a sky130_fd_sc_hd__clkbuf_1
+xfill4b t4 vss vss vdd vdd fill4b sky130_fd_sc_hd__clkbuf_1
+xfill5a t5 vss vss vdd vdd fill5a sky130_fd_sc_hd__clkbuf_1
+xfill5b t5 vss vss vdd vdd fill5b sky130_fd_sc_hd__clkbuf_1
+xfill6 t6 vss vss vdd vdd fill6 sky130_fd_sc_hd__clkbuf_1
+xfill7 t7 vss vss vdd vdd fill7 sky130_fd_sc_hd__clkbuf_1
+
+* wire loads
+cw_ref_line ref_line vss 4f
+cw_ref_div ref_div vss 3f
+cw_t0 t0 vss 8f
+cw_t1 t1 vss 8f
+cw_t2 t2 vss 8f
+cw_t3 t3 vss 8f
+cw_t4 t4 vss 8f
+cw_t5 t5 vss 8f
+cw_t6 t6 vss 8f
+cw_t7 t7 vss 8f
+cw_t8 t8 vss 8f
+cw_vbn vbn vss 10f
+cw_vbp vbp vss 10f
+cw_vctrl vctrl vss 5f
+cw_vfast vfast vss 3f
+cw_icp_n icp_n vss 3f
+cw_icp_p icp_p vss 3f
+cw_nbias nbias vss 3f
+cw_pbias pbias vss 2f
+cw_up up vss 3f
+cw_upb upb vss 3f
+cw_dn dn vss 3f
+cw_dnb dnb vss 3f
+cw_clk_logic clk_logic vss 5f
+cw_p0 p0 vss 1f
+cw_p1 p1 vss 4f
+cw_p2 p2 vss 4f
+cw_p3 p3 vss 4f
+cw_p4 p4 vss 4f
+cw_p5 p5 vss 4f
+cw_p6 p6 vss 4f
+cw_p7 p7 vss 4f
+cw_p8 p8 vss 4f
+cw_toggle toggle vss 2f
+cw_en_tap1 en_tap1 vss 3f
+cw_en_tap2 en_tap2 vss 3f
+cw_en_tap3 en_tap3 vss 3f
+cw_en_tap4 en_tap4 vss 3f
+cw_en_tap5 en_tap5 vss 3f
+cw_en_tap6 en_tap6 vss 3f
+cw_en_tap7 en_tap7 vss 3f
+cw_en_tap8 en_tap8 vss 3f
+cw_fill1a fill1a vss 1f
+cw_fill1b fill1b vss 1f
+cw_fill3a fill3a vss 1f
+cw_fill3b fill3b vss 1f
+cw_fill4a fill4a vss 1f
+cw_fill4b fill4b vss 1f
+cw_fill5a fill5a vss 1f
+cw_fill5b fill5b vss 1f
+cw_fill6 fill6 vss 1f
+cw_fill7 fill7 vss 1f
+.ends
