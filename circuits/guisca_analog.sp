@@ -13,7 +13,7 @@ xlf vdd vss vctrl hold vfast loop_filter
 
 * logic clock and decisions
 xdiv vdd vss ref_div clk_logic tspc_div2
-xsampler vdd vss t0 t2 t7 t8 clk_logic early late long phase_sampler
+xsampler vdd vss t0 t2 t5 t7 t8 clk_logic early late long phase_sampler
 
 * multiplier
 xretime vdd vss t2 t6 en1 en2 en3 en4 en5 en6 en7 en8 en_tap1 en_tap2 en_tap3 en_tap4 en_tap5 en_tap6 en_tap7 en_tap8 enable_retime
@@ -37,7 +37,6 @@ xfill3a t3 vss vss vdd vdd fill3a sky130_fd_sc_hd__clkbuf_1
 xfill3b t3 vss vss vdd vdd fill3b sky130_fd_sc_hd__clkbuf_1
 xfill4a t4 vss vss vdd vdd fill4a sky130_fd_sc_hd__clkbuf_1
 xfill4b t4 vss vss vdd vdd fill4b sky130_fd_sc_hd__clkbuf_1
-xfill5a t5 vss vss vdd vdd fill5a sky130_fd_sc_hd__clkbuf_1
 xfill5b t5 vss vss vdd vdd fill5b sky130_fd_sc_hd__clkbuf_1
 xfill6 t6 vss vss vdd vdd fill6 sky130_fd_sc_hd__clkbuf_1
 xfill7 t7 vss vss vdd vdd fill7 sky130_fd_sc_hd__clkbuf_1
@@ -91,7 +90,6 @@ cw_fill3a fill3a vss 1f
 cw_fill3b fill3b vss 1f
 cw_fill4a fill4a vss 1f
 cw_fill4b fill4b vss 1f
-cw_fill5a fill5a vss 1f
 cw_fill5b fill5b vss 1f
 cw_fill6 fill6 vss 1f
 cw_fill7 fill7 vss 1f

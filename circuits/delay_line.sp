@@ -1,0 +1,89 @@
+.subckt delay_line vdd vss in t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3
+
+* stages
+xs1 vdd vss in n1 vbn vbp b0 b1 b2 b3 delay_stage
+xs2 vdd vss n1 n2 vbn vbp b0 b1 b2 b3 delay_stage
+xs3 vdd vss n2 n3 vbn vbp b0 b1 b2 b3 delay_stage
+xs4 vdd vss n3 n4 vbn vbp b0 b1 b2 b3 delay_stage
+xs5 vdd vss n4 n5 vbn vbp b0 b1 b2 b3 delay_stage
+xs6 vdd vss n5 n6 vbn vbp b0 b1 b2 b3 delay_stage
+xs7 vdd vss n6 n7 vbn vbp b0 b1 b2 b3 delay_stage
+xs8 vdd vss n7 n8 vbn vbp b0 b1 b2 b3 delay_stage
+
+* stage 8 drives the input of a ninth stage, as every other stage does
+xs9 vdd vss n8 n9 vbn vbp vss vss vss vss delay_stage
+
+* tap buffers, identical on t0 to t8
+xa0p m0 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small, light load on the line
+xa0n m0 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb0p t0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ detector and two clock buffers plus route
+xb0n t0 m0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1p m1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa1n m1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb1p t1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb1n t1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2p m2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa2n m2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2p t2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb2n t2 m2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa3p m3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa3n m3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb3p t3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb3n t3 m3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa4p m4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa4n m4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb4p t4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb4n t4 m4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa5p m5 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa5n m5 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb5p t5 m5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb5n t5 m5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa6p m6 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa6n m6 n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb6p t6 m6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb6n t6 m6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa7p m7 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa7n m7 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb7p t7 m7 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb7n t7 m7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa8p m8 n8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa8n m8 n8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb8p t8 m8 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb8n t8 m8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load
+cw_in in vss 1f
+cw_n1 n1 vss 1f
+cw_n2 n2 vss 1f
+cw_n3 n3 vss 1f
+cw_n4 n4 vss 1f
+cw_n5 n5 vss 1f
+cw_n6 n6 vss 1f
+cw_n7 n7 vss 1f
+cw_n8 n8 vss 1f
+cw_n9 n9 vss 1f
+cw_m0 m0 vss 1f
+cw_m1 m1 vss 1f
+cw_m2 m2 vss 1f
+cw_m3 m3 vss 1f
+cw_m4 m4 vss 1f
+cw_m5 m5 vss 1f
+cw_m6 m6 vss 1f
+cw_m7 m7 vss 1f
+cw_m8 m8 vss 1f
+cw_t0 t0 vss 5f
+cw_t1 t1 vss 5f
+cw_t2 t2 vss 5f
+cw_t3 t3 vss 5f
+cw_t4 t4 vss 5f
+cw_t5 t5 vss 5f
+cw_t6 t6 vss 5f
+cw_t7 t7 vss 5f
+cw_t8 t8 vss 5f
+cw_vbn vbn vss 20f
+cw_vbp vbp vss 20f
+cw_b0 b0 vss 10f
+cw_b1 b1 vss 10f
+cw_b2 b2 vss 10f
+cw_b3 b3 vss 10f
+.ends

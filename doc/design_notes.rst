@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each entry is a failure met while building the blocks and benches, with its
+cause and fix. Figures name the run they come from; all are from the
+schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block or bench
+     - Failure and cause
+     - Fix
+   * - loop bench
+     - The closed loop started with a hold pulse of 30 ps at full swing,
+       too short to set the PFD's hold flop (dfstp_1). The first t0 edge
+       then set up and tap 8 of the same edge cleared it 4.6 ns later, so
+       vctrl rose from 0.809 V to 0.922 V before the loop could act, and
+       the run began about 800 ps short instead of 300 ps (10 ns probe of
+       the loop deck at tt). A hold pulse long enough to set the flop would
+       also pull vctrl towards vfast through the loop filter's switch.
+     - The run starts as just after hold falls: hold stays low and the
+       hold flop starts set by initial condition on its output and on its
+       slave storage node, since Q alone does not keep a kit flop set. The
+       bench fails if vctrl moves more than 5 mV before the first tap 8
+       edge.
+   * - loop bench
+     - CPU time. With ngspice's default sparse solver the whole IP took
+       about 29 s of CPU per reference cycle at tt, over 25 min for the
+       loop bench.
+     - KLU (``.options klu``) on the same deck gave the same t0, t8 and
+       clk_out edges to the printed digit over a 30 ns probe and cut the
+       CPU time by a third. The step after the phase step was cut from 10
+       to 6 cycles, since a reference phase step is gone after one cycle.
+   * - line_bias
+     - The first closed loop at tt rang instead of settling: from 300 ps
+       short the error swung to +261 ps and back to −67 ps over 200 ns,
+       and the run did not lock (worst error 248 ps, dj_pp 252 ps). A DLL
+       is first order only while the line follows vctrl at once. vbp and
+       vbn each carry the gates of eighteen current sources, 72 unit
+       devices, and were driven by diodes of two units and one unit, with
+       a 3.9 pF decoupling capacitor on each. A 10 mV step of vctrl moved
+       vbp with a time constant of 21 ns and vbn with 38 ns (line_bias and
+       delay_line at tt), two poles near the loop's 6 MHz crossover.
+     - The vbp and vbn diodes now carry four times the line current in
+       eight units each, with the converter and floor scaled to match, and
+       the decoupling capacitors are gone. The same step gives 3.5 ns on
+       vbp and 4.9 ns on vbn. Stage bias and line delay are unchanged; the
+       bias draws 1.2 mW more at vfast.
+   * - phase_sampler
+     - long compared clk_logic sampled by t2 with clk_logic sampled by t7.
+       Once the line passes 8/5 of a period, the next wavefront's t2 edge
+       comes before this one's t7 edge, so the t2 sample that reached the
+       XOR belonged to the wrong wavefront and long dropped back.
+     - The t2 sample is carried onto t7 through a flop on t5, so both
+       samples come from one wavefront. Each step of the carry lands before
+       the next wavefront's earlier tap up to 8/3 of a period. t5 now
+       drives one fill buffer fewer, so its load is unchanged.
+   * - phase_sampler
+     - With a short line and a low reference duty cycle, tap 8 has already
+       fallen again at t0 + W, so a flop that reads only tap 8's level
+       calls a short line late.
+     - late needs t0_seen high as well, so a line that finished early is
+       never called late.
+   * - line_bias
+     - The pump's pmos reference diode leaves icp_p near 0.25 V, too low
+       for a copy of the stage pull-down mirror to stay saturated.
+     - A wide 40/1 nmos mirror of its own feeds icp_p.
+   * - line_bias
+     - The first stage edge after a quiet spell saw a bias disturbed by
+       the previous edge's kick on vbp and vbn.
+     - Two 44 by 44 µm MIM capacitors decouple vbp to vdd and vbn to vss.
+   * - line bench
+     - The divider's feedback made the operating point slow to find.
+     - An initial condition on the divider's dynamic node; the line is not
+       touched by it.

@@ -1,0 +1,184 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was fixed in the plan. A
+second reading of the plan and the specification gave findings 9 to 13; no
+simulation was run for that reading, and each finding was checked here
+against the blocks as built, where they exist. A reading of the changed
+plan gave findings 14 to 17.
+
+A finding is covered once the named run exists and has been run at the
+corners given, all on the schematic. "Not yet covered" names the part or
+bench that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The PFD took the reference ahead of the tap buffer, so the interval
+       from t8 to t1 was one buffer delay long: 44% to 45% duty at 800 MHz
+       and about 120 ps of deterministic jitter at typical.
+     - breaks duty
+     - A t0 tap buffer, identical to the other eight and identically loaded,
+       feeds the PFD and the sampler. Line delay, "30 ps long" and static
+       phase error are all taken from t0 to t8.
+     - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8 (covered at
+       tt). Line bench: tap_interval_1_ps to tap_interval_8_ps (covered at
+       tt). Duty bench at every corner: not yet covered.
+   * - 2
+     - Taps drove unequal loads (t6 eight retime clocks, t2 four, t8 the
+       PFD and the sampler): t6 65 ps late at typical, 55% duty at 800 MHz.
+     - breaks duty
+     - Every tap drives one transition detector and two clkbuf_1 inputs.
+       Each tap input of pfd, phase_sampler and enable_retime enters through
+       one clkbuf_1, and fill buffers make up taps with fewer users (t0
+       carries a disabled detector).
+     - Line bench: tap_interval_spread_ps (covered at tt). Duty rows: not
+       yet covered.
+   * - 3
+     - res_xhigh_po's temperature coefficient (−2.5e-3/K) is dropped by
+       ngspice, so a simulated corner hides a 0.68 to 1.37 spread of R that
+       breaks the band plan and bandwidth at the crossings.
+     - breaks bands and bandwidth, invisibly
+     - R and every VDD/R reference in line_bias are res_high_po
+       (+0.5e-3/K, applied by ngspice).
+     - Linebias bench at −40, 27 and 125 °C prints r_ohm (covered at tt,
+       ss_hot, ff_cold). Line and model benches at the crossings: not yet
+       covered (model).
+   * - 4
+     - Band 0 at the slow corner came to 4.552 ns on the plan's numbers, and
+       a part locked cold at the fast end of the window needed more current
+       than vfast gives once warm.
+     - breaks band_low, risks lock over temperature
+     - Band 0 near 0.64 and band 15 near 1.16 periods at vfast at typical, a
+       tuning ratio of 1.4 to 1.8, and pump matching up to vhi = vfast + 0.1 V.
+     - Line bench rows band_low, band_high, band_overlap with
+       tuning_ratio_min and tuning_ratio_max; pump bench matching over the
+       window. The drift case in the model: not yet covered.
+   * - 5
+     - The PFD reset overlap is the NAND and the flop's reset to Q, 0.42 ns at
+       typical and up to 0.8 ns at the slow corner, so 2% pump mismatch gives
+       13 to 16 ps of static phase error.
+     - breaks static_phase at ss_hot
+     - The whole overlap is budgeted, the short reset delay is kept, and the
+       pump matches within 1% over the window.
+     - Pump bench: up and down mismatch over vlo to vhi (covered at tt,
+       ss_hot, ff_cold). Loop bench static_phase_ps: covered at tt.
+   * - 6
+     - The search never tested band 0 and TRACK had no exit, so an all-late
+       line left locked and cal_fail both low forever.
+     - breaks cal_fail
+     - A fifth decision at band 0, no failure judged at band 15, and a 2 µs
+       TRACK time-out into cal_fail or one restart.
+     - Logic bench cases: not yet covered (logic).
+   * - 7
+     - Runts on clk_out during search and relock in ×2 and ×4, from pulses of
+       adjacent cycles merging in the TPL.
+     - risks the function
+     - The ×1 pattern (taps 4 and 8) outside LOCKED; CTRL.ratio applied on
+       entry to LOCKED.
+     - Model assertion and logic bench: not yet covered.
+   * - 8
+     - A fast reference aliases in the level sampler: the loop settles at two
+       periods and reports lock.
+     - breaks the function
+     - long: flops on t2 and t7 sample clk_logic and differ when the line is
+       over 8/7 of a period; long counts as late and as out of window.
+     - Sampler bench: long_threshold_periods (covered at tt, ss_hot,
+       ff_cold). Logic bench case at 1.5 times the reference: not yet
+       covered.
+   * - 9
+     - The band search reads tap 8's level at t0 + W. A restoring inverter
+       off mid-rail shortens the high time at every stage, so at the fast
+       corner tap 8 can be low again by t0 and band 8 reads late, leaving a
+       band that cannot lock.
+     - breaks lock at the fast corner
+     - delay_stage is two identical starved inverters, so every edge
+       crosses one rising and one falling ramp in each stage and the skew
+       cancels to first order. The line bench measures tap 8's high time
+       for every band at vfast, with a 45% reference, against the period
+       minus the band's delay plus 150 ps.
+     - Line bench: t8_high_margin_search_ns, the worst band that the search
+       visits, as the project's row band8_sampler_margin at tt, ss_hot,
+       ff_cold, sf and fs (0.33 ns at ff_cold, 1.8 ns or more elsewhere,
+       ``signoff sim`` runs of the line bench). The model's sampler: not yet
+       covered (model).
+   * - 10
+     - The edge combiner is drawn, but no planned bench puts its extracted
+       netlist back into the duty and loop benches.
+     - hides a duty failure
+     - A configuration of kind analog for edge_combiner, and the duty and
+       loop benches run on its extracted netlist.
+     - Not yet covered (layout).
+   * - 11
+     - A reference phase step is a one-cycle disturbance for a DLL, so the
+       agreement row cannot see a loop gain wrong by a factor of two.
+     - hides a gain error
+     - The agreement comparison steps vctrl by 50 ps or more of line delay in
+       both the model and the circuit, and fits the decay of t8 minus t0.
+     - Not yet covered (model).
+   * - 12
+     - The TPL has no reset, and a simulation starts in one of its two
+       states, so a duty figure can hold for only half the power-ups.
+     - hides a duty failure
+     - Duty runs from both TPL states and reports the worse.
+     - Combiner bench: duty_pct, the worse of duty_pct_state0 and
+       duty_pct_state1, as the project's row combiner_duty_tpl_states at
+       tt, ss_hot, ff_cold, sf and fs (48.6% to 51.5%, ``signoff sim`` runs
+       of the combiner bench). Duty bench: not yet covered (duty).
+   * - 13
+     - Random mismatch between the pump and its replica is neither budgeted
+       nor simulated, and 3% of it gives 24 ps of static phase error.
+     - breaks static_phase
+     - A fixed-seed mismatch run of charge_pump and pfd at the slow corner,
+       whose 3-sigma error plus the nominal loop's error is held to 30 ps.
+     - Offset bench, row static_phase_mismatch: not yet covered (offset,
+       on the pending list).
+   * - 14
+     - With two starved inverters a stage, stage 8 drove only its tap
+       buffer while stages 1 to 7 also drove the next stage, and the t0
+       buffer saw ref_buffer's edge, so t7 to t8 was 50 to 90 ps short and
+       t8 to t1 moved over corners.
+     - breaks duty
+     - Each delay_stage ends in a restoring inverter of the same size, so
+       every tap node is a sharp edge. ref_buffer drives the line input
+       with that same inverter, loaded by stage 1 and the t0 buffer as each
+       stage output is loaded by the next stage and its tap buffer, and a
+       ninth stage on the same bias loads stage 8 (its band setting does
+       not change its input load).
+     - Line bench: tap_interval_1_ps to tap_interval_8_ps, spread 6.4 ps at
+       tt, 12.2 ps at ss_hot and 9.3 ps at ff_cold. Duty rows: not yet
+       covered (duty).
+   * - 15
+     - Kit flops in the PFD give 12 ps at tt and 21 ps at ss_hot of 3σ
+       skew, and the static phase budget summed to 32.5 ps at ss_hot.
+     - breaks static_phase_mismatch at ss_hot
+     - Hand-sized PFD with four times the kit flop's area on the
+       clock-to-output and reset paths, overlap held to 0.5 ns at the slow
+       corner.
+     - Not yet met: the pfd as built uses two dfrtp_1 kit flops behind
+       clkbuf_1 tap buffers (pfd bench: overlap 0.34 ns at tt). The offset
+       bench that would show the skew is not built yet (on the pending
+       list).
+   * - 16
+     - With almost no fixed stage delay, a = T/(N·R·C) = 0.25 at C = 2 pF,
+       0.34 at ff_cold: 13.3 MHz against 12 MHz.
+     - breaks bandwidth at ff_cold
+     - C = 2.6 pF or N = 2.6 for a = 0.19.
+     - Line bench: correction_per_cycle 0.21 at tt and ss_hot and 0.51 at
+       ff_cold, where band 15 locks well below vfast. The loop capacitor
+       is 2 pF. Bandwidth row: not yet covered (model); the ff_cold figure
+       points to a miss there.
+   * - 17
+     - The combiner's own row allowed four times its share of the duty
+       budget.
+     - the drawn block's row could not guard duty_800
+     - combiner_duty is 49% to 51% in the locked limits.
+     - Not yet covered (layout).
