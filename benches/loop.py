@@ -20,14 +20,17 @@ SHORT = 300e-12
 PHASE_STEP = 50e-12
 SETTLE_CYCLES = 25
 HELD_CYCLES = 20
-AFTER_STEP_CYCLES = 6
-# the sampler registers a decision on the t0 edge after the one it judges, and
-# the first edge through the line starts from rest, so only the last decision counts
-SEARCH_CYCLES = 4
+AFTER_STEP_CYCLES = 4
+# The sampler registers a decision on the t0 edge after the one it judges, and the first
+# edge through the line starts from rest, so the decision on the second edge is read,
+# after the fourth t0 edge and its flop's clock to output.
+SEARCH_CYCLES = 3.8
+SEARCH_READ = 3.75
 # the second edge is measured, up to 1.9 periods long
 PRESET_CYCLES = 3.4
 PRESET_RUNS = 5
-PRESET_FIRST_STEP = 0.1
+# first step from a typical line gain, then secant steps
+PRESET_GAIN_GUESS = 6e-9
 PRESET_MAX_STEP = 0.15
 PRESET_TOLERANCE = 5e-12
 PRESET_LIMIT = 0.3
@@ -135,7 +138,7 @@ class Bench:
 
     def line_session(self):
         """Band search and vctrl preset, on the IP with vctrl forced from the bench."""
-        body = "\n".join([self.reference(SEARCH_CYCLES + 1), self.logic(0, X1_TAPS),
+        body = "\n".join([self.reference(int(np.ceil(max(SEARCH_CYCLES, PRESET_CYCLES))) + 1), self.logic(0, X1_TAPS),
                           "vforce xdut.vctrl 0 dc 0"])
         deck = self.deck("line", body)
         session = spice.Session(self.folder / "line.log")
@@ -143,8 +146,8 @@ class Bench:
             for command in ("set wr_singlescale", "set wr_vecnames", f"source {deck}", "option numdgt=10", "op"):
                 session.command(command)
             vfast = session.value("xdut.vfast")
-            band = self.search(session, vfast)
-            vctrl, gain = self.preset(session, band, vfast)
+            band, delay = self.search(session, vfast)
+            vctrl, gain = self.preset(session, band, vfast, delay)
         finally:
             session.close()
         return band, vfast, vctrl, gain
@@ -157,15 +160,20 @@ class Bench:
         return session.vectors(self.folder / f"{name}.txt", LINE_PROBES)
 
     def search(self, session, vfast):
-        """Largest band not late at vfast, halving the code as the logic does."""
+        """Largest band not late at vfast, halving the code as the logic does, and the line
+        delay of each band tried (second edge)."""
+        delays = {}
+
         def late(band):
             data = self.line_run(session, band, vfast, SEARCH_CYCLES, f"search_band{band}")
-            at = (SEARCH_CYCLES - 0.25) * PERIOD
+            at = SEARCH_READ * PERIOD
             flags = {probe: np.interp(at, data["time"], data[probe]) > self.vdd / 2 for probe in ("v(late)", "v(long)")}
-            verdict = any(flags.values())
-            self.log.append(f"band {band:2d} at vfast {vfast:.3f} V: line {self.line_delays(data)[-1, 1] * 1e9:.3f} ns, "
+            edges = self.line_delays(data)
+            if len(edges) > 1:
+                delays[band] = edges[1, 1]
+            self.log.append(f"band {band:2d} at vfast {vfast:.3f} V: line {edges[-1, 1] * 1e9:.3f} ns, "
                             + (" ".join(name[2:-1] for name, flag in flags.items() if flag) or "not late"))
-            return verdict
+            return any(flags.values())
 
         band = 0
         for bit in (3, 2, 1, 0):
@@ -173,23 +181,26 @@ class Bench:
                 band |= 1 << bit
         if band == 0 and late(0):
             raise BenchError("band 0 reads late at vfast: calibration would fail")
-        return band
+        return band, delays.get(band)
 
-    def preset(self, session, band, vfast):
+    def preset(self, session, band, vfast, delay_at_vfast=None):
         """vctrl that makes the line 300 ps short in the chosen band, by secant steps from vfast,
         and the line gain there."""
         target = PERIOD - SHORT
         points = []
         level = vfast
         for run in range(PRESET_RUNS):
-            data = self.line_run(session, band, level, PRESET_CYCLES, f"preset_{run}")
-            delays = self.line_delays(data)
-            if len(delays) < 2:
-                raise BenchError(f"no second line delay at vctrl {level:.3f} V")
-            points.append((level, delays[1, 1]))
-            self.log.append(f"band {band:2d} at vctrl {level:.3f} V: line {delays[1, 1] * 1e9:.3f} ns")
+            if run == 0 and delay_at_vfast is not None:
+                delay = delay_at_vfast
+            else:
+                delays = self.line_delays(self.line_run(session, band, level, PRESET_CYCLES, f"preset_{run}"))
+                if len(delays) < 2:
+                    raise BenchError(f"no second line delay at vctrl {level:.3f} V")
+                delay = delays[1, 1]
+            points.append((level, delay))
+            self.log.append(f"band {band:2d} at vctrl {level:.3f} V: line {delay * 1e9:.3f} ns")
             if len(points) == 1:
-                level += PRESET_FIRST_STEP if delays[1, 1] > target else -PRESET_FIRST_STEP
+                level += float(np.clip((delay - target) / PRESET_GAIN_GUESS, -PRESET_MAX_STEP, PRESET_MAX_STEP))
                 continue
             (v1, d1), (v2, d2) = points[-2:]
             if d1 == d2:

@@ -6,7 +6,7 @@ xp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4
 xp2 ncas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of p1
 * The drop across r1 puts the cascode gates about 0.15 V above the sink gates, which leaves the
 * sinks just in saturation and the fold nodes low enough for an output at 0.3 V.
-xr1 ncas nsink vss sky130_fd_pr__res_high_po w=0.35 l=67
+xr1 ncas nsink vss sky130_fd_pr__res_high_po w=0.35 l=67 $ drop sets cascode gates above sinks
 xn2 nsink nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference of the sinks
 
 * input pair
@@ -21,7 +21,7 @@ xn5 mirror_low ncas fold_in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1
 xn6 out ncas fold_out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches n5
 * The top mirror is a self-biased cascode, its cascode gates one drop across r2 below the
 * mirror gates.
-xr2 mirror mirror_low vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr2 mirror mirror_low vss sky130_fd_pr__res_high_po w=0.35 l=50 $ drop biases the top cascode gates
 xp6 mirror mirror_low top_in top_in sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xp7 out mirror_low top_out top_out sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches p6
 xp8 top_in mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror

@@ -11,32 +11,32 @@ xain xa in na vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=4 ad=0.2436 as=0.3654 
 xasn na vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74 $ long for mirror accuracy
 
 * half a, fixed load and band
-xacf xa vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
-xac0a xa as0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xas0 as0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xac1a xa as1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac1b xa as1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xas1 as1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xac2a xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac2b xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac2c xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac2d xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xas2 as2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xac3a xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac3b xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac3c xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac3d xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac3e xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac3f xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac3g xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xac3h xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xas3 as3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xacf xa vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ fixed load, present in every band
+xac0a xa as0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 0, one unit cap
+xas0 as0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0 switch, minimum size
+xac1a xa as1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 1, two unit caps
+xac1b xa as1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 1, two unit caps
+xas1 as1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 1 switch, twice bit 0
+xac2a xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xac2b xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xac2c xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xac2d xa as2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xas2 as2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 2 switch, four times bit 0
+xac3a xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xac3b xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xac3c xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xac3d xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xac3e xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xac3f xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xac3g xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xac3h xa as3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xas3 as3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 3 switch, eight times bit 0
 
 * half a, restoring inverter and buffer
 xarp ra xa vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ p 3.5x n for mid-rail threshold
-xarn ra xa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xaop mid ra vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xaon mid ra vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xarn ra xa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ n side of the 3.5:1 ratio
+xaop mid ra vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ p 3.5x n, drives half b
+xaon mid ra vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ buffer n, drives half b
 
 * half b, starved inverter
 xbsp pb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ long for mirror accuracy, lvt for headroom
@@ -45,32 +45,32 @@ xbin xb mid nb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=4 ad=0.2436 as=0.3654
 xbsn nb vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74 $ long for mirror accuracy
 
 * half b, fixed load and band
-xbcf xb vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
-xbc0a xb bs0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbs0 bs0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbc1a xb bs1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc1b xb bs1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbs1 bs1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbc2a xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc2b xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc2c xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc2d xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbs2 bs2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xbc3a xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc3b xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc3c xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc3d xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc3e xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc3f xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc3g xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbc3h xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbs3 bs3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xbcf xb vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ fixed load, present in every band
+xbc0a xb bs0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 0, one unit cap
+xbs0 bs0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0 switch, minimum size
+xbc1a xb bs1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 1, two unit caps
+xbc1b xb bs1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 1, two unit caps
+xbs1 bs1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bit 1 switch, twice bit 0
+xbc2a xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xbc2b xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xbc2c xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xbc2d xb bs2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 2, four unit caps
+xbs2 bs2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bit 2 switch, four times bit 0
+xbc3a xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbc3b xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbc3c xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbc3d xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbc3e xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbc3f xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbc3g xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbc3h xb bs3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ band bit 3, eight unit caps
+xbs3 bs3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ bit 3 switch, eight times bit 0
 
 * half b, restoring inverter and buffer
 xbrp rb xb vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ p 3.5x n for mid-rail threshold
-xbrn rb xb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xbop out rb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xbon out rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbrn rb xb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ n side of the 3.5:1 ratio
+xbop out rb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ p 3.5x n, drives the next stage
+xbon out rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ buffer n, drives the next stage
 
 * wire load
 cw_in in vss 1f

@@ -1,41 +1,41 @@
 .subckt line_bias vdd vss vctrl vfast vbn vbp icp_n icp_p
 
 * amplifier bias
-xbr pb vss vss sky130_fd_pr__res_high_po w=0.35 l=250
-xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbr pb vss vss sky130_fd_pr__res_high_po w=0.35 l=250 $ long, sets a small amplifier bias
+xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, same device as xat
 
 * vk = vdd/16 from sixteen equal units
-xk1 vdd k1 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk2 k1 k2 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk3 k2 k3 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk4 k3 k4 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk5 k4 k5 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk6 k5 k6 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk7 k6 k7 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk8 k7 k8 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk9 k8 k9 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk10 k9 k10 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk11 k10 k11 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk12 k11 k12 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk13 k12 k13 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk14 k13 k14 vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk15 k14 vk vss sky130_fd_pr__res_high_po w=0.69 l=83.7
-xk16 vk vss vss sky130_fd_pr__res_high_po w=0.69 l=83.7
+xk1 vdd k1 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk2 k1 k2 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk3 k2 k3 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk4 k3 k4 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk5 k4 k5 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk6 k5 k6 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk7 k6 k7 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk8 k7 k8 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk9 k8 k9 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk10 k9 k10 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk11 k10 k11 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk12 k11 k12 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk13 k12 k13 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk14 k13 k14 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk15 k14 vk vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
+xk16 vk vss vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
 
 * replica amplifier: holds the replica source at vk, so vfast carries vk/R per unit
-xat at pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xat at pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, mirrors the bias diode
 xa1 an vk at vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos pair for inputs near vss
 xa2 vfast rs at vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos pair for inputs near vss
-xa3 an an vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa4 vfast an vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3 an an vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long like the pair
+xa4 vfast an vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors xa3
 
 * The converter, floor and replica nfets are units of 20/1 over 10 kOhm, bodies on
 * their sources (isolated p-well), so the body effect does not multiply R.
 
 * replica, one unit
-xrd rd rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn rd vfast rs rs sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrr rs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrd rd rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load of the replica unit
+xrn rd vfast rs rs sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit of 20/1 over 10 kohm
+xrr rs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ the 10 kohm of one unit
 
 * The vbp and vbn diodes carry four times the line current, so that the bias nodes, loaded by
 * the gates of eighteen current sources each, follow vctrl within about 3 ns, well inside the loop
@@ -43,77 +43,77 @@ xrr rs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 
 * floor, twenty units at vfast
 xfn1 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
-xfn2 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xfn3 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xfn4 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xfn5 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xfr1 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr2 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr3 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr4 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr5 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr6 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr7 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr8 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr9 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr10 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr11 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr12 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr13 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr14 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr15 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr16 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr17 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr18 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr19 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xfr20 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xfn2 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xfn3 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xfn4 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xfn5 vbp vfast fs fs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xfr1 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr2 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr3 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr4 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr5 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr6 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr7 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr8 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr9 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr10 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr11 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr12 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr13 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr14 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr15 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr16 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr17 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr18 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr19 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
+xfr20 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one floor unit
 
 * converter, sixteen units at vctrl
-xcn1 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xcn2 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xcn3 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xcn4 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
-xcr1 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr2 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr3 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr4 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr5 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr6 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr7 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr8 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr9 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr10 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr11 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr12 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr13 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr14 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr15 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
-xcr16 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xcn1 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xcn2 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xcn3 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xcn4 vbp vctrl cs cs sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74 $ four units a device
+xcr1 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr2 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr3 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr4 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr5 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr6 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr7 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr8 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr9 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr10 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr11 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr12 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr13 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr14 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr15 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
+xcr16 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one converter unit
 
 * four times the line current into eight units of the stage pull-up (stage = four units, twice the line current)
 xlpa lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
-xlpb lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xlpb lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
 xlsa vbp vss lp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
-xlsb vbp vss lp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
+xlsb vbp vss lp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
 
 * four times the line current into eight units of the stage pull-down
-xmpa mp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-xmpb mp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-xmsa vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
-xmsb vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
+xmpa mp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
+xmpb mp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
+xmsa vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
+xmsb vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
 xns vbn vdd mn vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 nf=8 ad=0.4872 as=0.609 pd=2.32 ps=3.74 $ copy of the stage switch, on
 xnn mn vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=8 ad=5.22 as=6.525 pd=2.32 ps=11.9 $ same finger as the stage sink
 
 * pump reference sourced into icp_n
-xpp pp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpp pp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of the stage source
 xps icp_n vss pp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider, icp_n sits higher than vbp
 
 * The pump's pmos diode leaves icp_p near 0.25 V, too low for a copy of the stage
 * pull-down; a wide 40/1 mirror of its own runs saturated there.
-xqp qp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xqs qn vss qp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqd qn qn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xqn icp_p qn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xqp qp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of the stage source
+xqs qn vss qp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xps
+xqd qn qn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide 40/1 diode, saturated near 0.25 v
+xqn icp_p qn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirrors xqd
 
 * wire load
 cw_vctrl vctrl vss 2f
