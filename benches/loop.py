@@ -26,13 +26,13 @@ AFTER_STEP_CYCLES = 4
 # after the fourth t0 edge and its flop's clock to output.
 SEARCH_CYCLES = 3.8
 SEARCH_READ = 3.75
-# the second edge is measured, up to 1.9 periods long
-PRESET_CYCLES = 3.4
+# the second edge is measured, up to 1.3 periods long
+PRESET_CYCLES = 2.9
 PRESET_RUNS = 5
 # first step from a typical line gain, then secant steps
 PRESET_GAIN_GUESS = 6e-9
 PRESET_MAX_STEP = 0.15
-PRESET_TOLERANCE = 5e-12
+PRESET_TOLERANCE = 15e-12
 PRESET_LIMIT = 0.3
 
 # 100 steps an output cycle in the closed loop, 200 a reference cycle elsewhere
@@ -212,8 +212,7 @@ class Bench:
             level = float(np.clip(estimate, v2 - PRESET_MAX_STEP, v2 + PRESET_MAX_STEP))
             level = float(np.clip(level, 0.0, vfast + PRESET_LIMIT))
         else:
-            if abs(points[-1][1] - target) > 5 * PRESET_TOLERANCE:
-                raise BenchError(f"300 ps short not reached in {PRESET_RUNS} runs")
+            raise BenchError(f"300 ps short not reached within {PRESET_TOLERANCE * 1e12:.0f} ps in {PRESET_RUNS} runs")
         if not 0.0 <= estimate <= vfast + PRESET_LIMIT:
             raise BenchError(f"300 ps short needs vctrl {estimate:.3f} V")
         return estimate, gain
