@@ -31,8 +31,37 @@ schematic with estimated wire loads.
        loop bench.
      - KLU (``.options klu``) on the same deck gave the same t0, t8 and
        clk_out edges to the printed digit over a 30 ns probe and cut the
-       CPU time by a third. The step after the phase step was cut from 10
-       to 6 cycles, since a reference phase step is gone after one cycle.
+       CPU time by a third. The run after the phase step was cut from 10
+       to 4 cycles, since a reference phase step is gone after one cycle.
+   * - loop bench
+     - In the first whole sign-off run the ff_cold loop bench was stopped
+       at signoff's 30 minute limit: its line session alone took 8.4
+       minutes beside eight other simulations.
+     - The preset starts from the search's own delay of the chosen band at
+       vfast, takes its first step from a typical line gain, stops within
+       15 ps of 300 ps short and uses the secant estimate from its last two
+       points. Each preset run ends once the second edge has passed.
+   * - loop bench
+     - The phase error depends on the time step. Over the first two
+       cycles of the tt loop deck, t8 minus t0 was 5.9 ps with a 3.125 ps
+       maximum step, 7.0 ps with 6.25 ps, 11.4 ps with 12.5 ps and 24.1 ps
+       with 25 ps. Tighter tolerances (trtol=1, reltol=1e-4) gave 6.2 ps
+       at 25 ps but three times the CPU time.
+     - The loop keeps 12.5 ps, within the CPU budget. Its phase figures
+       carry about 5 ps of integration error, which the README states.
+   * - charge_pump with pfd
+     - The closed loop settles with t8 about 26 ps late at tt, while the
+       pfd bench shows 2.9 ps between up and dn at zero skew and the pump
+       bench 0.9 ps of overlap error. In the loop, up and upb cross near
+       mid-rail, where both p-side switches are briefly off. The
+       source nodes of the pump then swing, and the first 100 ps of each
+       pulse carries up to 91 µA up and 107 µA down against 50 µA, so each
+       overlap pulse takes about 0.9 fC more down than up (30 ns run of the tt
+       loop deck started near its settled vctrl, currents of the two output
+       switches).
+     - Not fixed yet: static_phase is met at tt by 1.5 ps only. The pump
+       bench must drive the switches from the pfd's own drivers, and the
+       drivers need make-before-break crossings on both sides.
    * - line_bias
      - The first closed loop at tt rang instead of settling: from 300 ps
        short the error swung to +261 ps and back to −67 ps over 200 ns,
@@ -70,7 +99,9 @@ schematic with estimated wire loads.
    * - line_bias
      - The first stage edge after a quiet spell saw a bias disturbed by
        the previous edge's kick on vbp and vbn.
-     - Two 44 by 44 µm MIM capacitors decouple vbp to vdd and vbn to vss.
+     - Two 44 by 44 µm MIM capacitors decoupled vbp to vdd and vbn to vss.
+       They were removed again with the faster bias diodes above, whose
+       own recovery from a kick is now about 4 ns.
    * - line bench
      - The divider's feedback made the operating point slow to find.
      - An initial condition on the divider's dynamic node; the line is not

@@ -9,7 +9,9 @@ against the blocks as built, where they exist. A reading of the changed
 plan gave findings 14 to 17.
 
 A finding is covered once the named run exists and has been run at the
-corners given, all on the schematic. "Not yet covered" names the part or
+corners given, all on the schematic. "CI sign-off run" is the run of
+.ci/run on a clean clone on 2026-12-21, which ran signoff/guisca.toml whole; "``signoff sim`` runs" are single
+benches run at one corner each while the blocks were built. "Not yet covered" names the part or
 bench that will cover it.
 
 .. list-table::
@@ -29,9 +31,11 @@ bench that will cover it.
      - A t0 tap buffer, identical to the other eight and identically loaded,
        feeds the PFD and the sampler. Line delay, "30 ps long" and static
        phase error are all taken from t0 to t8.
-     - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8 (covered at
-       tt). Line bench: tap_interval_1_ps to tap_interval_8_ps (covered at
-       tt). Duty bench at every corner: not yet covered.
+     - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8, 28.5, 12.3
+       and 19.6 ps and 42.2, 46.7 and 32.3 ps at tt, ss_hot and ff_cold
+       (CI sign-off run). Line bench: tap_interval_1_ps to
+       tap_interval_8_ps at all five corners (same run). Duty bench at
+       every corner: not yet covered (duty).
    * - 2
      - Taps drove unequal loads (t6 eight retime clocks, t2 four, t8 the
        PFD and the sampler): t6 65 ps late at typical, 55% duty at 800 MHz.
@@ -40,8 +44,9 @@ bench that will cover it.
        Each tap input of pfd, phase_sampler and enable_retime enters through
        one clkbuf_1, and fill buffers make up taps with fewer users (t0
        carries a disabled detector).
-     - Line bench: tap_interval_spread_ps (covered at tt). Duty rows: not
-       yet covered.
+     - Line bench: tap_interval_spread_ps 6.4 ps at tt, 12.2 at ss_hot,
+       9.3 at ff_cold, 9.1 at sf and 9.4 at fs (CI sign-off run). Duty rows:
+       not yet covered (duty).
    * - 3
      - res_xhigh_po's temperature coefficient (−2.5e-3/K) is dropped by
        ngspice, so a simulated corner hides a 0.68 to 1.37 spread of R that
@@ -49,9 +54,9 @@ bench that will cover it.
      - breaks bands and bandwidth, invisibly
      - R and every VDD/R reference in line_bias are res_high_po
        (+0.5e-3/K, applied by ngspice).
-     - Linebias bench at −40, 27 and 125 °C prints r_ohm (covered at tt,
-       ss_hot, ff_cold). Line and model benches at the crossings: not yet
-       covered (model).
+     - Linebias bench at tt: R is 2430, 2499 and 2649 Ω at −40, 27 and
+       125 °C, +5.3e-4/K (``signoff sim`` run). Line and model benches at
+       the crossings: not yet covered (model).
    * - 4
      - Band 0 at the slow corner came to 4.552 ns on the plan's numbers, and
        a part locked cold at the fast end of the window needed more current
@@ -59,9 +64,12 @@ bench that will cover it.
      - breaks band_low, risks lock over temperature
      - Band 0 near 0.64 and band 15 near 1.16 periods at vfast at typical, a
        tuning ratio of 1.4 to 1.8, and pump matching up to vhi = vfast + 0.1 V.
-     - Line bench rows band_low, band_high, band_overlap with
-       tuning_ratio_min and tuning_ratio_max; pump bench matching over the
-       window. The drift case in the model: not yet covered.
+     - Line bench rows band_low, band_high and band_overlap, met at tt,
+       ss_hot and ff_cold (CI sign-off run). The line delay's tuning ratio
+       is 1.29 to 1.51 over bands and corners, below the plan's 1.4 at its
+       low end, while the current ratio is 1.79 at tt (linebias bench); the
+       least overlap is still 734 ps. Pump matching over the window: see 5.
+       The drift case in the model: not yet covered (model).
    * - 5
      - The PFD reset overlap is the NAND and the flop's reset to Q, 0.42 ns at
        typical and up to 0.8 ns at the slow corner, so 2% pump mismatch gives
@@ -69,8 +77,11 @@ bench that will cover it.
      - breaks static_phase at ss_hot
      - The whole overlap is budgeted, the short reset delay is kept, and the
        pump matches within 1% over the window.
-     - Pump bench: up and down mismatch over vlo to vhi (covered at tt,
-       ss_hot, ff_cold). Loop bench static_phase_ps: covered at tt.
+     - Pump bench: up and down currents within 0.006% over vlo to vhi and
+       0.9, 3.0 and 2.3 ps of overlap error at tt, ss_hot and ff_cold
+       (``signoff sim`` runs). Loop bench static_phase_ps: 28.5 ps at tt,
+       most of it from the pump's switching transients, which the pump
+       bench's own switch drive does not show (design notes).
    * - 6
      - The search never tested band 0 and TRACK had no exit, so an all-late
        line left locked and cal_fail both low forever.
@@ -91,9 +102,10 @@ bench that will cover it.
      - breaks the function
      - long: flops on t2 and t7 sample clk_logic and differ when the line is
        over 8/7 of a period; long counts as late and as out of window.
-     - Sampler bench: long_threshold_periods (covered at tt, ss_hot,
-       ff_cold). Logic bench case at 1.5 times the reference: not yet
-       covered.
+     - Sampler bench: long rises above 1.18, 1.19 and 1.17 periods at tt,
+       ss_hot and ff_cold and stays up to 2.3 periods (``signoff sim``
+       runs). Logic bench case at 1.5 times the reference: not yet covered
+       (logic).
    * - 9
      - The band search reads tap 8's level at t0 + W. A restoring inverter
        off mid-rail shortens the high time at every stage, so at the fast
@@ -108,7 +120,7 @@ bench that will cover it.
      - Line bench: t8_high_margin_search_ns, the worst band that the search
        visits, as the project's row band8_sampler_margin at tt, ss_hot,
        ff_cold, sf and fs (0.33 ns at ff_cold, 1.8 ns or more elsewhere,
-       ``signoff sim`` runs of the line bench). The model's sampler: not yet
+       CI sign-off run). The model's sampler: not yet
        covered (model).
    * - 10
      - The edge combiner is drawn, but no planned bench puts its extracted
@@ -131,8 +143,7 @@ bench that will cover it.
      - Duty runs from both TPL states and reports the worse.
      - Combiner bench: duty_pct, the worse of duty_pct_state0 and
        duty_pct_state1, as the project's row combiner_duty_tpl_states at
-       tt, ss_hot, ff_cold, sf and fs (48.6% to 51.5%, ``signoff sim`` runs
-       of the combiner bench). Duty bench: not yet covered (duty).
+       tt, ss_hot, ff_cold, sf and fs (48.6% to 51.5%, CI sign-off run). Duty bench: not yet covered (duty).
    * - 13
      - Random mismatch between the pump and its replica is neither budgeted
        nor simulated, and 3% of it gives 24 ps of static phase error.
