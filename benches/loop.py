@@ -160,8 +160,8 @@ class Bench:
         return session.vectors(self.folder / f"{name}.txt", LINE_PROBES)
 
     def search(self, session, vfast):
-        """Largest band not late at vfast, halving the code as the logic does, and the line
-        delay of each band tried (second edge)."""
+        """Largest band not late at vfast, halving the code as the logic does, and that
+        band's line delay at vfast (second edge)."""
         delays = {}
 
         def late(band):
