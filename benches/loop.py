@@ -30,7 +30,7 @@ SEARCH_READ = 3.75
 PRESET_CYCLES = 2.9
 PRESET_RUNS = 5
 # first step from a typical line gain, then secant steps
-PRESET_GAIN_GUESS = 6e-9
+PRESET_GAIN_GUESS = 7.5e-9
 PRESET_MAX_STEP = 0.15
 PRESET_TOLERANCE = 15e-12
 PRESET_LIMIT = 0.3
