@@ -32,7 +32,7 @@ bench that will cover it.
        feeds the PFD and the sampler. Line delay, "30 ps long" and static
        phase error are all taken from t0 to t8.
      - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8, 28.5, 12.3
-       and 19.6 ps and 42.2, 46.7 and 32.3 ps at tt, ss_hot and ff_cold
+       and 19.6 ps and 42.2, 46.7 and 32.4 ps at tt, ss_hot and ff_cold
        (CI sign-off run). Line bench: tap_interval_1_ps to
        tap_interval_8_ps at all five corners (same run). Duty bench at
        every corner: not yet covered (duty).

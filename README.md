@@ -15,7 +15,7 @@ bias (beta multiplier) ─► cp_opamp (pump replica and dummy buffers)
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/guisca.toml`, SIGNOFF OPEN). Rows not met yet are on signoff/pending with their reasons.
+Every figure below comes from the schematic with estimated wire loads, in the last CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/guisca.toml`, SIGNOFF OPEN). Rows not met yet are on signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from the schematic with estimated wire loads, in the CI
 | lock, closed loop on transistors | locked | 1 | 1 | 1 | met |
 | static_phase | at most 30 ps | 28.5 ps | 12.3 ps | 19.6 ps | met, see below |
 | power, analog blocks at 800 MHz into 200 fF | at most 8 mW | 5.15 mW | | | met |
-| deterministic_jitter, stretch | at most 40 ps | 42.2 ps | 46.7 ps | 32.3 ps | printed, gates nothing |
+| deterministic_jitter, stretch | at most 40 ps | 42.2 ps | 46.7 ps | 32.4 ps | printed, gates nothing |
 | bandwidth, lock_time, ratio_settle, random_jitter | | | | | pending, model not built |
 | duty_800, duty_800_corners | | | | | pending, duty bench not built |
 | static_phase_mismatch | | | | | pending, offset bench not built |
@@ -90,9 +90,9 @@ CPU time of the loop bench in the same sign-off run, one ngspice thread per corn
 
 | Corner | Band | vctrl preset | First two errors | CPU time |
 |---|---|---|---|---|
-| tt | 10 | 0.784 V | −210, −305 ps | 21.6 min |
-| ss_hot | 2 | 0.727 V | −313, −310 ps | 20.2 min |
-| ff_cold | 15 | 0.686 V | −347, −289 ps | 24.9 min |
+| tt | 10 | 0.784 V | −208, −303 ps | 20.8 min |
+| ss_hot | 2 | 0.727 V | −312, −310 ps | 19.9 min |
+| ff_cold | 15 | 0.687 V | −355, −297 ps | 24.6 min |
 
 The first edge through a line that starts from rest is slow at tt by about 100 ps, so the second error there is the one that shows the 300 ps preset. The whole sign-off run took 25 minutes on 8 cores.
 
