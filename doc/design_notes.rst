@@ -35,12 +35,15 @@ schematic with estimated wire loads.
        to 4 cycles, since a reference phase step is gone after one cycle.
    * - loop bench
      - In the first whole sign-off run the ff_cold loop bench was stopped
-       at signoff's 30 minute limit: its line session alone took 8.4
-       minutes beside eight other simulations.
+       at signoff's 30 minute limit. Its line session alone took 8.4
+       minutes, beside the run's other benches and six block benches
+       started by hand at the same time.
      - The preset starts from the search's own delay of the chosen band at
-       vfast, takes its first step from a typical line gain, stops within
-       15 ps of 300 ps short and uses the secant estimate from its last two
-       points. Each preset run ends once the second edge has passed.
+       vfast, takes its first step from a line gain of 7.5 ns/V, stops
+       within 15 ps of 300 ps short and uses the secant estimate from its
+       last two points. Each preset run ends once the second edge has
+       passed. In the last sign-off run ff_cold took 24.6 minutes of CPU,
+       tt 20.8 and ss_hot 19.9.
    * - loop bench
      - The phase error depends on the time step. Over the first two
        cycles of the tt loop deck, t8 minus t0 was 5.9 ps with a 3.125 ps
