@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/guisca.toml
 LOOP_TT = build/signoff/guisca.sim.loop/spec/loop/tt
 
-.PHONY: tools test lint synth reset-test loop-tt signoff
+.PHONY: tools test lint synth reset-test loop-tt crossings signoff
 
 tools:
 	command -v ngspice
@@ -32,6 +32,19 @@ reset-test:
 loop-tt:
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(LOOP_TT)/lock_trace.txt doc/lock_tt.png --title "closed loop, schematic, tt (make loop-tt)"
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS = ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
+CROSSING_BENCHES = line linebias pump pfd sampler divider retime combiner
+
+crossings:
+	mkdir -p build/crossings
+	rm -f build/crossings/status.log
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2 > build/crossings/$$bench.log 2>&1; \
+	  echo "$$bench: exit $$?" >> build/crossings/status.log; \
+	done
+	cat build/crossings/status.log
 
 signoff:
 	signoff run $(CONFIG)

@@ -109,7 +109,7 @@ save v(vdd) v(vfast) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) i(vli
 let period = 5e-9
 let window = 150e-12
 let late_limit = period + 100e-12
-let loop_cap = 2e-12
+let loop_cap = 2.6e-12
 let vdd_v = 0
 let half = 0
 let vfast_v = 0
@@ -118,6 +118,7 @@ let delay_fast = vector(16)*0
 let delay_slow = vector(16)*0
 let high_fast = vector(16)*0
 let high_ref = vector(16)*0
+let gap_max = vector(2)*0
 let line_power = 0
 let tap1 = vector(16)*0
 let tap2 = vector(16)*0
@@ -202,6 +203,36 @@ while pass < 2
       meas tran tr7 when v(t7)=$&half rise=1
       let high_fast[b] = tf8 - tr8
       let high_ref[b] = tf0 - tr0
+      let tf1 = 0
+      let tf2 = 0
+      let tf3 = 0
+      let tf4 = 0
+      let tf5 = 0
+      let tf6 = 0
+      let tf7 = 0
+      meas tran tf1 when v(t1)=$&half fall=2
+      meas tran tf2 when v(t2)=$&half fall=2
+      meas tran tf3 when v(t3)=$&half fall=2
+      meas tran tf4 when v(t4)=$&half fall=2
+      meas tran tf5 when v(t5)=$&half fall=2
+      meas tran tf6 when v(t6)=$&half fall=2
+      meas tran tf7 when v(t7)=$&half fall=2
+      let high_gap = vector(8)*0
+      let high_gap[0] = tf1 - tr1 - high_ref[b]
+      let high_gap[1] = tf2 - tr2 - high_ref[b]
+      let high_gap[2] = tf3 - tr3 - high_ref[b]
+      let high_gap[3] = tf4 - tr4 - high_ref[b]
+      let high_gap[4] = tf5 - tr5 - high_ref[b]
+      let high_gap[5] = tf6 - tr6 - high_ref[b]
+      let high_gap[6] = tf7 - tr7 - high_ref[b]
+      let high_gap[7] = high_fast[b] - high_ref[b]
+      let k = 0
+      while k < 8
+        if abs(high_gap[k]) > gap_max[0]
+          let gap_max[0] = abs(high_gap[k])
+        end
+        let k = k + 1
+      end
       let tap1[b] = tr1 - tr0
       let tap2[b] = tr2 - tr1
       let tap3[b] = tr3 - tr2
@@ -346,6 +377,7 @@ let tuning_ratio_max = ratio_max
 let band8_fast_periods = delay_fast[8]/period
 let t8_high_margin_min_ns = margin_min*1e9
 let t0_high_ns = high_ref[0]*1e9
+let tap_high_gap_max_ps = gap_max[0]*1e12
 let t8_high_margin_search_ns = margin_search*1e9
 let band_step_min_pct = step_min*100
 let band_step_max_pct = step_max*100
@@ -374,7 +406,7 @@ let delay_slow_ns = delay_slow*1e9
 let high_fast_ns = high_fast*1e9
 print delay_fast_ns delay_slow_ns high_fast_ns
 print delay_min_ns delay_max_ns overlap_ps tuning_ratio_min tuning_ratio_max band8_fast_periods
-print t0_high_ns t8_high_margin_min_ns t8_high_margin_search_ns vfast_v lock_band band_step_min_pct band_step_max_pct
+print t0_high_ns tap_high_gap_max_ps t8_high_margin_min_ns t8_high_margin_search_ns vfast_v lock_band band_step_min_pct band_step_max_pct
 print tap_interval_1_ps tap_interval_2_ps tap_interval_3_ps tap_interval_4_ps
 print tap_interval_5_ps tap_interval_6_ps tap_interval_7_ps tap_interval_8_ps tap_interval_spread_ps
 print vctrl_lock_v line_gain_ns_per_v pump_up_ref_ua pump_dn_ref_ua pump_current_ua correction_per_cycle line_power_mw

@@ -8,7 +8,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import decay  # noqa: E402
 import measure  # noqa: E402
+import modelsim  # noqa: E402
 import spice  # noqa: E402
 
 PERIOD = 5e-9
@@ -17,10 +20,11 @@ SOURCE_OHMS = 100
 LOAD = "200f"
 LOCK_WINDOW = 50e-12
 SHORT = 300e-12
-PHASE_STEP = 50e-12
-SETTLE_CYCLES = 25
+PERIOD_STEP = 50e-12
+SETTLE_CYCLES = 20
 HELD_CYCLES = 20
-AFTER_STEP_CYCLES = 4
+AFTER_STEP_CYCLES = 8
+STEP_AT = SETTLE_CYCLES + HELD_CYCLES + 1
 # The sampler registers a decision on the t0 edge after the one it judges, and the first
 # edge through the line starts from rest, so the decision on the second edge is read,
 # after the fourth t0 edge and its flop's clock to output.
@@ -107,12 +111,15 @@ class Bench:
         return path
 
     def reference(self, cycles, step_at=None, step=0.0):
+        """Reference with 70 ps edges; from cycle step_at on the period is shorter by step."""
         points = ["0 0"]
+        start = 0.5 * PERIOD
         for cycle in range(cycles):
-            start = (cycle + 0.5) * PERIOD + (step if step_at is not None and cycle >= step_at else 0.0)
-            fall = start + PERIOD / 2
+            period = PERIOD - (step if step_at is not None and cycle >= step_at else 0.0)
+            fall = start + period / 2
             points.append(f"{start:.6e} 0 {start + EDGE:.6e} {self.vdd}")
             points.append(f"{fall:.6e} {self.vdd} {fall + EDGE:.6e} 0")
+            start += period
         return "vref ref_source 0 pwl(" + " ".join(points) + ")"
 
     def logic(self, band, enables):
@@ -217,21 +224,26 @@ class Bench:
             raise BenchError(f"300 ps short needs vctrl {estimate:.3f} V")
         return estimate, gain
 
-    def closed_loop(self, band, vctrl):
+    def start_loop(self, band, vctrl):
+        """Start the closed loop on transistors in its own ngspice process."""
         cycles = SETTLE_CYCLES + HELD_CYCLES + AFTER_STEP_CYCLES
-        step_at = SETTLE_CYCLES + HELD_CYCLES + 1
-        data_path = self.folder / "loop.txt"
-        body = "\n".join([self.reference(cycles + 2, step_at=step_at, step=PHASE_STEP),
+        body = "\n".join([self.reference(cycles + 2, step_at=STEP_AT, step=PERIOD_STEP),
                           self.logic(band, X4_TAPS),
                           ".ic " + " ".join([f"v(xdut.vctrl)={vctrl:.5f}"] + [f"v({node})={self.vdd}" for node in HELD_PFD])])
         deck = self.deck("loop", body, control=[
             "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
             f"save {' '.join(LOOP_PROBES)}", f"tran 1p {(cycles + 1) * PERIOD:.6e} 0 {LOOP_STEP:.2e}",
-            f"wrdata {data_path} {' '.join(LOOP_PROBES)}"])
+            f"wrdata {self.folder / 'loop.txt'} {' '.join(LOOP_PROBES)}"])
+        log = open(self.folder / "loop.log", "w")
+        return deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT)
+
+    def closed_loop(self, band, vctrl, run):
+        deck, log, process = run
+        process.wait()
+        log.close()
         log = self.folder / "loop.log"
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0 or any(spice.ERROR.search(line) for line in log.read_text().splitlines()):
+        data_path = self.folder / "loop.txt"
+        if process.returncode != 0 or any(spice.ERROR.search(line) for line in log.read_text().splitlines()):
             raise BenchError(f"ngspice failed on {deck}, see {log}")
         data = measure.read_wrdata(data_path, LOOP_PROBES)
 
@@ -248,8 +260,61 @@ class Bench:
         kept, errors = measure.phase_errors(t8, t0)
         trace = np.column_stack([kept, errors, np.interp(kept, data["time"], data["v(xdut.vctrl)"])])
         np.savetxt(self.folder / "lock_trace.txt", trace, header="time_s phase_error_s vctrl_v")
-        self.log.append(f"closed loop: first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
+        self.log.append(f"closed loop: first error {errors[0] * 1e12:.1f} ps against {-SHORT * 1e12:.0f} ps preset, "
+                        f"last {errors[-1] * 1e12:.1f} ps")
+        figures["errors"] = (kept, errors)
         return figures
+
+    def model_decay(self, band, vctrl):
+        """The model from the same band, vctrl and reference, with parameters measured here."""
+        params = blocks.measure_blocks(self.folder, self.vdd, band=band, log=self.log)
+        path = self.folder / "model_params.txt"
+        params.write(path)
+        cycles = SETTLE_CYCLES + HELD_CYCLES + AFTER_STEP_CYCLES
+        return modelsim.decay(path, band, vctrl, PERIOD, cycles, period_step_at=STEP_AT,
+                              new_period=PERIOD - PERIOD_STEP)
+
+
+def decay_constants(errors, step_index, held):
+    """Time constants of the decay from the start and after the period step.
+
+    errors holds one error a reference cycle; the mean over the held cycles, the
+    settled offset, is taken off before each fit.
+    """
+    errors = np.asarray(errors, dtype=float)
+    offset = float(np.mean(errors[held]))
+    start = decay.time_constant(errors[:step_index] - offset, PERIOD)
+    step = decay.time_constant(errors[step_index:] - offset, PERIOD - PERIOD_STEP)
+    return start, step
+
+
+def step_cycles(errors, periods):
+    """errors, the index of the first error taken after the short period, and the held cycles before it."""
+    short = np.flatnonzero(np.asarray(periods) < PERIOD - PERIOD_STEP / 2)
+    if not len(short):
+        raise BenchError("no reference period step in the record")
+    step_index = int(short[0])
+    if step_index < HELD_CYCLES:
+        raise BenchError(f"the period step comes {step_index} cycles into the record, before the held cycles")
+    return errors, step_index, slice(step_index - HELD_CYCLES, step_index)
+
+
+def transistor_cycles(kept, errors):
+    """Each error is the t8 edge nearest a t0 edge, minus that t0 edge."""
+    periods = np.concatenate(([PERIOD], np.diff(kept)))
+    return step_cycles(np.asarray(errors, dtype=float), periods)
+
+
+def model_cycles(t0, errors):
+    """The model's error n is t8(n) minus t0(n + 1), so its period is t0(n + 1) minus t0(n)."""
+    t0 = np.asarray(t0, dtype=float)
+    periods = np.concatenate((np.diff(t0), [PERIOD]))
+    return step_cycles(np.asarray(errors, dtype=float)[:len(t0)], periods)
+
+
+def agreement(model, transistors):
+    """Worse relative difference of the two time constants, in percent of the transistors'."""
+    return max(abs(m - t) / t for m, t in zip(model, transistors)) * 100
 
 
 def main():
@@ -258,8 +323,18 @@ def main():
     try:
         bench = Bench(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")))
         band, vfast, vctrl, gain = bench.line_session()
-        figures = bench.closed_loop(band, vctrl)
-    except (BenchError, measure.MeasureError, spice.SpiceError, OSError) as error:
+        run = bench.start_loop(band, vctrl)
+        try:
+            model = bench.model_decay(band, vctrl)
+        except BaseException:
+            run[2].kill()
+            raise
+        figures = bench.closed_loop(band, vctrl, run)
+        kept, errors = figures["errors"]
+        transistor_taus = decay_constants(*transistor_cycles(kept, errors))
+        model_taus = decay_constants(*model_cycles(model.t0, model.error))
+    except (BenchError, blocks.BlockError, decay.DecayError, modelsim.SimulationError, measure.MeasureError,
+            spice.SpiceError, OSError) as error:
         if bench:
             print("\n".join(bench.log))
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -270,11 +345,16 @@ def main():
     print(f"vfast_v = {vfast:.4f}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"line_gain_ns_per_v = {abs(gain) * 1e9:.3f}")
+    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"locked = {figures['locked']}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_min = {sum(item.ru_utime + item.ru_stime for item in usage) / 60:.1f}")
     for name in ("static_phase_ps", "worst_phase_ps", "power_mw", "dj_pp_ps", "out_period_ps"):
         print(f"{name} = {figures[name]:.3f}")
+    for label, model_tau, transistor_tau in zip(("start", "step"), model_taus, transistor_taus):
+        print(f"tau_{label}_model_ns = {model_tau * 1e9:.2f}")
+        print(f"tau_{label}_transistors_ns = {transistor_tau * 1e9:.2f}")
+    print(f"agreement_pct = {agreement(model_taus, transistor_taus):.1f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(item.ru_utime + item.ru_stime for item in usage) / 60:.1f}")
     return 0
 
 

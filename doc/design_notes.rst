@@ -109,3 +109,38 @@ schematic with estimated wire loads.
      - The divider's feedback made the operating point slow to find.
      - An initial condition on the divider's dynamic node; the line is not
        touched by it.
+   * - guisca_ctrl
+     - In the first draft IDLE always requested HOLD and only then did a
+       cleared run force the state back to IDLE. Read before the first
+       simulation, this would have cleared cal_fail and set the band to 8
+       on every cycle in IDLE, so a failure would not survive a write of
+       run 0.
+     - HOLD is entered only when run is still 1 after the write, and a
+       write of run 0 cancels the entry with all its side effects. A
+       throwaway bench then showed cal_fail kept in IDLE and cleared on
+       run 0 to 1.
+   * - model
+     - Taking the whole line delay at the t0 edge added one cycle of
+       latency to the modelled loop. The error decayed by 0.73 a cycle
+       instead of about 0.80 at a = 0.19, which would have biased the
+       agreement with the transistors.
+     - The model applies each stage's delay at the vctrl and band seen
+       when the edge enters that stage.
+   * - model and guisca_ctrl
+     - The search can drop hold on the same clk_logic edge that replaces a
+       late trial band, so the wavefront in flight still carries part of
+       the old band and can be more than W late. With the PFD released W
+       after t0 (the architecture's minimum) the model compared that
+       wavefront, vctrl fell 93 mV and lock came 60 ns later (model, logic
+       bench parameters).
+     - The model releases the PFD at the measured delay from t0 to the
+       enable (release, about 400 ps at tt in the pfd bench), which masks
+       the wavefront with 260 ps to spare at tt. The rule for the circuit
+       is that the release must exceed W plus the old band's share of one
+       band step; it is not yet a row.
+   * - logic bench
+     - Register writes in the first two clk_logic edges after rst_n rose
+       were lost in guisca_ctrl's reset synchroniser, and the first bench
+       run counted 7 failures from them.
+     - The bench and the model scenarios wait three clk_logic edges after
+       reset before the first write.

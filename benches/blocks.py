@@ -1,0 +1,910 @@
+import dataclasses
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PROJECT_LEVELS = ("circuits/delay_line.sp", "circuits/guisca_analog.sp")
+
+PERIOD = 5e-9
+DUTY = 0.5
+EDGE = 70e-12
+SOURCE_OHMS = 100
+TAP_OHMS = 300
+BANDS = 16
+LINE_STEP = 25e-12
+
+# line: one rising edge, a fall half a period later, and the measured second rising
+# edge a period after the first, all from rest
+LINE_FIRST_EDGE = 0.1e-9
+LINE_MARGIN = 0.3e-9
+LINE_RETRIES = 2
+
+# bands measured at vfast; the others are sums of their bits' steps over band 0
+VFAST_BANDS = (0, 1, 2, 4, 8, 15)
+
+# vctrl points: vlo, vfast, vfast + 0.1 V and the kept band's own, with gaps of at most
+# DENSE_STEP from LOCK_BELOW under its lock point upwards and SPARSE_STEP below that
+VHI_ABOVE_FAST = 0.1
+DENSE_STEP = 0.025
+SPARSE_STEP = 0.15
+LOCK_BELOW = 0.03
+LOCATE_STEPS = 2
+LOCATE_CLOSE = 0.005
+
+# the converter counts as off while it adds less than this to the floor current
+CONVERTER_OFF = 0.01
+VLO_STEPS = 12
+
+# loop capacitance: one pump-sized charge and the vctrl step a reference period later
+CHARGE_WIDTH = 1e-9
+CHARGE_START = 1e-9
+CHARGE_EDGE = 10e-12
+BIAS_OHMS = 10e6
+
+# sampler window: bisection of the t8 skew on each side of t0
+WINDOW_LIMIT = 300e-12
+WINDOW_STEPS = 6
+SAMPLER_START = 0.7e-9
+SAMPLER_HIGH = 0.9e-9
+# The decision on the first edges is registered on the second t0 edge. That edge only
+# clocks the decision flops, so it comes 2 ns after the first rather than a period.
+SAMPLER_SECOND = 2e-9
+SAMPLER_READ = 1.2e-9
+
+# pfd: hold falls, the first edge pair releases it, the second pair is compared
+PFD_HOLD_FALL = 0.5e-9
+PFD_FIRST = 1.0e-9
+PFD_RELEASE_NODE = "xpfd.reset_n"
+
+# the IP at x4, three reference edges
+IP_FIRST = 0.5e-9
+IP_EDGES = 3
+IP_ENABLE_FALL = 0.2e-9
+IP_REF_DELAY = 0.3e-9
+IP_AFTER_T8 = 1.2e-9
+IP_LOAD = "200f"
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def unique_subckts(text):
+    # imported here, since the loop bench imports this module
+    from loop import unique_subckts as unique
+    return unique(text)
+
+
+def band_levels(band, vdd):
+    if not 0 <= band < BANDS:
+        raise BlockError(f"band {band} out of range")
+    return [vdd if band >> bit & 1 else 0.0 for bit in range(4)]
+
+
+def pwl(edges, vdd, start_high=False, edge=EDGE):
+    """PWL text of a clock that toggles at the given times (s), ramps of edge seconds."""
+    level = vdd if start_high else 0.0
+    points = [f"0 {level:g}"]
+    for time in edges:
+        if time <= 0:
+            raise BlockError("a PWL edge must come after time 0")
+        points.append(f"{time:.6e} {level:g}")
+        level = 0.0 if level else vdd
+        points.append(f"{time + edge:.6e} {level:g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+# measurements on waveforms
+
+def second_edge(time, t0, t8, vdd, gap=False):
+    """Delay from the second t0 rising edge to the t8 edge it causes, and optionally the
+    high time of that t8 pulse less the t0 pulse's.
+
+    No edge is lost in the line, so the k-th t8 edge belongs to the k-th t0 edge whatever
+    the delay.
+    """
+    level = vdd / 2
+    rise0 = measure.crossings(time, t0, level, "rise")
+    rise8 = measure.crossings(time, t8, level, "rise")
+    if len(rise0) < 2:
+        raise BlockError(f"{len(rise0)} rising t0 edges, two needed")
+    if len(rise8) < 2:
+        raise BlockError(f"{len(rise8)} rising t8 edges, two needed")
+    if len(rise8) > len(rise0) or np.any(rise8 <= rise0[:len(rise8)]):
+        raise BlockError("t8 edges do not follow their t0 edges")
+    delay = rise8[1] - rise0[1]
+    if not gap:
+        return delay, None
+    fall0 = measure.crossings(time, t0, level, "fall")
+    fall8 = measure.crossings(time, t8, level, "fall")
+    if len(fall0) < 2 or len(fall8) < 2:
+        raise BlockError("the second t0 or t8 pulse has no falling edge")
+    if fall8[1] <= rise8[1] or fall0[1] <= rise0[1]:
+        raise BlockError("a falling edge precedes its rising edge")
+    return delay, (fall8[1] - rise8[1]) - (fall0[1] - rise0[1])
+
+
+def superposed(measured):
+    """Values for every band from those of band 0 and the one-bit bands: each set bit adds
+    its own step over band 0."""
+    for band in (0, 1, 2, 4, 8):
+        if band not in measured:
+            raise BlockError(f"band {band} is needed for the band sums")
+    base = measured[0]
+    result = []
+    for band in range(BANDS):
+        value = base + sum(measured[1 << bit] - base for bit in range(4) if band >> bit & 1)
+        result.append(measured.get(band, value))
+    return np.array(result, dtype=float)
+
+
+def band_scale(column, vfast, reference, checks):
+    """Factor by which a band's step over the kept band at vfast grows at each vctrl point.
+
+    column maps every point to the kept band's delay, reference holds the kept and check
+    bands' delays at vfast, and checks maps the lowest and highest points to the check
+    band's delay there. The factor is 1 at vfast, measured at the checks, and linear in
+    the kept band's delay in between, as it is for a line delay made of a fixed part and
+    a part that scales with the band capacitance.
+    """
+    kept_fast, other_fast = reference
+    step = other_fast - kept_fast
+    if abs(step) < 1e-12:
+        raise BlockError("the check band has the kept band's delay at vfast")
+    measured = {point: (other - column[point]) / step for point, other in checks.items()}
+    scale = {}
+    for point, kept in column.items():
+        if abs(point - vfast) < 1e-9:
+            scale[point] = 1.0
+            continue
+        end = min(measured) if point < vfast else max(measured)
+        if (end - vfast) * (point - vfast) <= 0:
+            raise BlockError(f"no check beyond vctrl {point:.3f} V")
+        span = column[end] - kept_fast
+        if abs(span) < 1e-12:
+            raise BlockError("the kept band's delay does not move with vctrl")
+        scale[point] = 1 + (measured[end] - 1) * (kept - kept_fast) / span
+    return scale
+
+
+def fixed_part(kept, kept_fast, scale):
+    """Fixed part of the line delay that a scale factor implies."""
+    if abs(1 - scale) < 1e-9:
+        raise BlockError("a scale of 1 implies no fixed part")
+    return (kept - scale * kept_fast) / (1 - scale)
+
+
+def sampler_decision(delay, period, duty, gap, window):
+    """early, late and long of a level sampler on a line of this delay.
+
+    t8 of cycle n is judged against t0 of cycle n + 1: t8 is sampled at t0 + W, and
+    t0 at t8 + W.
+    """
+    error = delay - period
+    high0 = duty * period
+    high8 = high0 + gap
+
+    def t8_high(at):
+        return any(error - k * period <= at <= error - k * period + high8 for k in (0, 1))
+
+    def t0_high(at):
+        return any(k * period <= at <= k * period + high0 for k in (-1, 0, 1))
+
+    t8_seen = t8_high(window)
+    t0_seen = t0_high(error + window)
+    early = not t0_seen
+    late = t0_seen and not t8_seen
+    long = delay > 8 / 7 * period
+    return early, late, long
+
+
+def search_band(delays, gaps, period, duty, window):
+    """Largest band not late at vfast, halving the code as the logic does."""
+    def late(band):
+        _, is_late, is_long = sampler_decision(delays[band], period, duty, gaps[band], window)
+        return is_late or is_long
+
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if not late(band | 1 << bit):
+            band |= 1 << bit
+    return band
+
+
+def vctrl_points(vlo, vfast, lock=None, measured=()):
+    """vctrl points from vlo to vfast + 0.1 V through vfast and the measured points, dense
+    from just under the lock point (vfast when it is not known) upwards."""
+    vlo, vfast = round(vlo, 6), round(vfast, 6)
+    vhi = round(vfast + VHI_ABOVE_FAST, 6)
+    if not vlo < vfast:
+        raise BlockError(f"vfast {vfast:.3f} V lies below vlo {vlo:.3f} V")
+    dense = max(vlo, round((vfast if lock is None else lock) - LOCK_BELOW, 6))
+    anchors = sorted({vlo, vfast, vhi, dense} | {round(point, 6) for point in measured if vlo <= point <= vhi})
+    points = [anchors[0]]
+    for upper in anchors[1:]:
+        lower = points[-1]
+        step = DENSE_STEP if upper > dense + 1e-9 else SPARSE_STEP
+        parts = max(1, math.ceil((upper - lower) / step - 1e-9))
+        points += [round(lower + (upper - lower) * part / parts, 6) for part in range(1, parts + 1)]
+    return points
+
+
+def locate(column, target):
+    """vctrl at which a band's delay reaches target, linear between its measured points
+    (the highest such vctrl), or None when no point pair brackets it."""
+    points = sorted(column)
+    delays = [column[point] for point in points]
+    try:
+        return float(measure.interpolate_level(points[::-1], delays[::-1], target))
+    except measure.MeasureError:
+        return None
+
+
+@dataclasses.dataclass
+class Parameters:
+    vdd: float
+    vfast: float
+    vlo: float
+    vctrl: list
+    delay: np.ndarray
+    measured: np.ndarray
+    high_gap: np.ndarray
+    gap_measured: np.ndarray
+    kept_band: int
+    check_band: int
+    iup: np.ndarray
+    idn: np.ndarray
+    cloop: float
+    overlap: float
+    window: float
+    ref_delay: float
+    div_delay: float
+    detector: float
+    pulse: float
+    combiner: float
+    retime: float
+    release: float
+
+    def lines(self):
+        kept, other = self.kept_band, self.check_band
+        fast = self.vctrl.index(round(self.vfast, 6))
+        at_fast = " ".join(str(band) for band in range(BANDS) if self.measured[band, fast])
+        gaps = " ".join(str(band) for band in range(BANDS) if self.gap_measured[band])
+        lines = [
+            "# parameters from block simulations on transistors at this corner",
+            f"# delay measured for band {kept} at every point, bands {at_fast} at vfast and band {other} at the"
+            " first and last points",
+            "# the other bands at vfast: band 0 plus the steps of their bits; elsewhere: band"
+            f" {kept} plus the band's step over band {kept} at vfast, scaled as band {other}'s at the first and"
+            f" last points and linearly in band {kept}'s delay between",
+            f"# high_gap measured for bands {gaps}, the others from the steps of their bits",
+            f"vdd {self.vdd:.6g}",
+            f"vfast {self.vfast:.6f}",
+            f"points {len(self.vctrl)}",
+        ]
+        lines += [f"vctrl {index} {value:.6f}" for index, value in enumerate(self.vctrl)]
+        for band in range(BANDS):
+            lines += [f"delay {band} {index} {self.delay[band, index]:.6e}" for index in range(len(self.vctrl))]
+        lines += [f"high_gap {band} {self.high_gap[band]:.6e}" for band in range(BANDS)]
+        lines += [f"iup {index} {value:.6e}" for index, value in enumerate(self.iup)]
+        lines += [f"idn {index} {value:.6e}" for index, value in enumerate(self.idn)]
+        for name in ("cloop", "overlap", "window", "ref_delay", "div_delay", "detector", "pulse", "combiner",
+                     "retime", "release"):
+            lines.append(f"{name} {getattr(self, name):.6e}")
+        lines.append("end")
+        return lines
+
+    def write(self, path):
+        self.check()
+        pathlib.Path(path).write_text("\n".join(self.lines()) + "\n")
+
+    def check(self):
+        points = len(self.vctrl)
+        if points < 6:
+            raise BlockError(f"{points} vctrl points, at least 6 needed")
+        if np.any(np.diff(self.vctrl) <= 0):
+            raise BlockError("vctrl points are not strictly ascending")
+        if self.vctrl[0] > self.vlo + 1e-6 or self.vctrl[-1] < round(self.vfast, 6) + VHI_ABOVE_FAST - 1e-9:
+            raise BlockError("vctrl points do not span vlo to vfast + 0.1 V")
+        shapes = {"delay": (BANDS, points), "high_gap": (BANDS,), "iup": (points,), "idn": (points,)}
+        for name, shape in shapes.items():
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.shape != shape or not np.all(np.isfinite(value)):
+                raise BlockError(f"{name} is not a finite table of shape {shape}")
+        if np.any(self.delay <= 0) or np.any(self.iup <= 0) or np.any(self.idn <= 0):
+            raise BlockError("a delay or pump current is not positive")
+        for name in ("cloop", "window", "pulse"):
+            if not getattr(self, name) > 0:
+                raise BlockError(f"{name} must be positive")
+        for name in ("overlap", "ref_delay", "div_delay", "detector", "combiner", "retime", "release"):
+            value = getattr(self, name)
+            if not math.isfinite(value) or value < 0:
+                raise BlockError(f"{name} {value!r} must be a delay of 0 or more")
+
+    def delay_at(self, band, vctrl):
+        """Line delay at a vctrl, linear between points as the model takes it."""
+        if not self.vctrl[0] <= vctrl <= self.vctrl[-1]:
+            raise BlockError(f"vctrl {vctrl:.3f} V lies outside the table")
+        return float(np.interp(vctrl, self.vctrl, self.delay[band]))
+
+    def vctrl_for(self, band, delay):
+        """vctrl at which the band's line has this delay (highest such point)."""
+        return measure.interpolate_level(self.vctrl[::-1], self.delay[band][::-1], delay)
+
+
+class Blocks:
+    """Short block simulations in one libngspice session."""
+
+    def __init__(self, folder, vdd, header, netlist, log=None):
+        self.folder = pathlib.Path(folder)
+        self.vdd = vdd
+        self.log = log if log is not None else []
+        if not header or not netlist:
+            raise BlockError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+        cells = pathlib.Path(netlist).read_text()
+        (self.folder / "blocks_cells.spice").write_text(unique_subckts(cells))
+        self.cells = [header, str(self.folder / "blocks_cells.spice")]
+        self.levels = []
+        for path in PROJECT_LEVELS:
+            if not (ROOT / path).exists():
+                raise BlockError(f"missing {ROOT / path}")
+            self.levels.append(str(ROOT / path))
+        self.session = spice.Session(self.folder / "blocks.log")
+        for command in ("set wr_singlescale", "set wr_vecnames"):
+            self.session.command(command)
+        self.loaded = None
+        self.runs = 0
+        self.fast_delays, self.fast_gaps = {}, {}
+        self.columns, self.checks = {}, {}
+
+    def close(self):
+        self.session.close()
+
+    # decks
+
+    def load(self, name, body, levels=0):
+        if self.loaded:
+            self.session.command("destroy all")
+            self.session.command("remcirc")
+        lines = [f"guisca blocks {name}"] + [f".include {path}" for path in self.cells + self.levels[:levels]]
+        lines += [f"vsupply vdd 0 {self.vdd}", body, ".options method=trap klu", ".end"]
+        path = self.folder / f"blocks_{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        self.session.command(f"source {path}")
+        self.loaded = name
+
+    def transient(self, stop, probes, step=LINE_STEP):
+        self.runs += 1
+        self.session.command("destroy all")
+        self.session.command(f"tran 10p {stop:.6e} 0 {step:.2e}")
+        return self.session.vectors(self.folder / f"blocks_{self.loaded}.txt", probes)
+
+    def operating_point(self, names):
+        self.session.command("destroy all")
+        self.session.command("op")
+        return [self.session.value(name) for name in names]
+
+    def alter(self, source, value):
+        self.session.command(f"alter {source} dc = {value:.6g}")
+
+    # vctrl node: vfast, vlo, pump currents and loop capacitance
+
+    def vctrl_node(self, force, line=False):
+        vdd = self.vdd
+        body = "\n".join([
+            "xbias vdd 0 nbias pbias bias",
+            *force,
+            "xlinebias vdd 0 vctrl vfast vbn vbp icp_n_line icp_p line_bias",
+            "vsense icp_n_line icp_n 0",
+            "xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump",
+            "xfilter vdd 0 vctrl hold vfast loop_filter",
+            "vhold hold 0 0",
+            "vup up_source 0 dc 0", f"vupb upb_source 0 dc {vdd}",
+            "vdn dn_source 0 dc 0", f"vdnb dnb_source 0 dc {vdd}",
+            "rup up_source up 2k", "rupb upb_source upb 2k", "rdn dn_source dn 2k", "rdnb dnb_source dnb 2k",
+            "* the IP's wire loads",
+            "cw_vctrl vctrl 0 5f", "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f",
+        ])
+        if line:
+            # the line at rest loads vbn and vbp, which move with vctrl after a charge
+            body += "\n" + "\n".join(["vin line_in 0 0"] + [f"vb{bit} b{bit} 0 0" for bit in range(4)] + [
+                "xline vdd 0 line_in t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line"])
+        else:
+            body += "\n* the gates of the line's current sources\ncvbn vbn 0 100f\ncvbp vbp 0 100f"
+        return body
+
+    def control_range(self):
+        """vfast and vlo."""
+        self.load("vctrl", self.vctrl_node(["vforce vctrl 0 dc 0"]))
+        vfast, floor = self.operating_point(["vfast", "vsense#branch"])
+        vfast = round(vfast, 6)
+        if not 0.2 < vfast < self.vdd - 0.3:
+            raise BlockError(f"vfast {vfast:.3f} V is outside any working range")
+
+        # vlo: the highest vctrl at which the converter adds under 1% to the floor current
+        low, high = 0.0, vfast
+        self.alter("vforce", vfast)
+        at_fast, = self.operating_point(["vsense#branch"])
+        if not abs(at_fast - floor) > CONVERTER_OFF * abs(floor):
+            raise BlockError("the converter is off at vfast")
+        for _ in range(VLO_STEPS):
+            middle = (low + high) / 2
+            self.alter("vforce", middle)
+            current, = self.operating_point(["vsense#branch"])
+            if abs(current - floor) > CONVERTER_OFF * abs(floor):
+                high = middle
+            else:
+                low = middle
+        self.log.append(f"vfast {vfast:.4f} V, vlo {low:.4f} V (pump reference {floor * 1e6:.2f} uA at 0 V)")
+        return vfast, round(low, 6)
+
+    def pump_currents(self, points):
+        """Up and down currents of the pump, static, at each vctrl point."""
+        if self.loaded != "vctrl":
+            self.load("vctrl", self.vctrl_node(["vforce vctrl 0 dc 0"]))
+        currents = {}
+        for name, states in (("iup", (self.vdd, 0, 0, self.vdd)), ("idn", (0, self.vdd, self.vdd, 0))):
+            for source, level in zip(("vup", "vupb", "vdn", "vdnb"), states):
+                self.alter(source, level)
+            values = []
+            for point in points:
+                self.alter("vforce", point)
+                current, = self.operating_point(["vforce#branch"])
+                # up charges vctrl, so its current leaves the node through the forcing source
+                values.append(current if name == "iup" else -current)
+            values = np.array(values)
+            if np.any(values <= 0):
+                raise BlockError(f"{name} flows the wrong way at some vctrl point")
+            currents[name] = values
+        for source, level in zip(("vup", "vupb", "vdn", "vdnb"), (0, self.vdd, 0, self.vdd)):
+            self.alter(source, level)
+        return currents["iup"], currents["idn"]
+
+    def loop_capacitance(self, vfast, current):
+        """Charge of a 1 ns pulse of the pump current over the vctrl step one period later."""
+        # vctrl is held only through a large resistor, which moves it by 0.02% of the step
+        # over the run
+        self.load("charge", self.vctrl_node([
+            f"vforce vforce_node 0 dc {vfast:.6f}",
+            f"rforce vforce_node vctrl {BIAS_OHMS:g}",
+            f"icharge 0 vctrl pulse(0 {current:.6e} {CHARGE_START:.6e} {CHARGE_EDGE:.2e} {CHARGE_EDGE:.2e}"
+            f" {CHARGE_WIDTH:.6e} 1)"], line=True), levels=1)
+        probes = ["v(vctrl)"]
+        data = self.transient(CHARGE_START + CHARGE_WIDTH + 2 * PERIOD, probes, step=50e-12)
+        before = float(np.interp(CHARGE_START - 0.1e-9, data["time"], data["v(vctrl)"]))
+        charge = current * (CHARGE_WIDTH + CHARGE_EDGE)
+        steps = {}
+        for periods in (1, 2):
+            after = float(np.interp(CHARGE_START + periods * PERIOD, data["time"], data["v(vctrl)"]))
+            if not after - before > 0:
+                raise BlockError("vctrl did not rise with the charge")
+            steps[periods] = charge / (after - before)
+        self.log.append(f"loop capacitance {steps[1] * 1e12:.3f} pF one period after the charge,"
+                        f" {steps[2] * 1e12:.3f} pF two periods after")
+        return steps[1]
+
+    # pfd
+
+    def pfd(self, vfast):
+        vdd = self.vdd
+        edges = [PFD_FIRST, PFD_FIRST + PERIOD / 2, PFD_FIRST + PERIOD, PFD_FIRST + 1.5 * PERIOD]
+        body = "\n".join([
+            "xbias vdd 0 nbias pbias bias",
+            f"vforce vctrl 0 dc {vfast:.6f}",
+            "xlinebias vdd 0 vctrl vfast vbn vbp icp_n icp_p line_bias",
+            "cvbn vbn 0 100f", "cvbp vbp 0 100f",
+            "xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump",
+            "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
+            f"vref ref_source 0 {pwl(edges, vdd)}", f"rref ref_source ref {TAP_OHMS}",
+            f"vfb fb_source 0 {pwl(edges, vdd)}", f"rfb fb_source fb {TAP_OHMS}",
+            f"vhold hold_source 0 {pwl([PFD_HOLD_FALL], vdd, start_high=True, edge=0.2e-9)}",
+            "rhold hold_source hold 1k",
+            "* the IP's wire loads",
+            "cw_up up 0 3f", "cw_upb upb 0 3f", "cw_dn dn 0 3f", "cw_dnb dnb 0 3f",
+        ])
+        self.load("pfd", body)
+        probes = ["v(ref)", "v(up)", "v(dn)", f"v({PFD_RELEASE_NODE})"]
+        data = self.transient(PFD_FIRST + 1.5 * PERIOD, probes)
+        return pfd_figures(data, vdd, PFD_FIRST + PERIOD / 2)
+
+    # sampler window
+
+    def window(self):
+        vdd = self.vdd
+        second = SAMPLER_START + SAMPLER_SECOND
+        body = "\n".join([
+            ".param skew=0",
+            f"vt0 t0_source 0 {pwl([SAMPLER_START, SAMPLER_START + SAMPLER_HIGH, second], vdd)}",
+            f"vt8 t8_source 0 pulse(0 {vdd} {{{SAMPLER_START}+skew}} {EDGE} {EDGE} {SAMPLER_HIGH - EDGE} 1)",
+            f"rt0 t0_source t0 {TAP_OHMS}", f"rt8 t8_source t8 {TAP_OHMS}",
+            f"rt2 t2 0 {TAP_OHMS}", f"rt5 t5 0 {TAP_OHMS}", f"rt7 t7 0 {TAP_OHMS}",
+            "vdiv div 0 0",
+            "xdut vdd 0 t0 t2 t5 t7 t8 div early late long phase_sampler",
+            "cearly early 0 5f", "clate late 0 5f", "clong long 0 5f",
+        ])
+        self.load("sampler", body)
+        read = second + SAMPLER_READ
+
+        def decision(skew, probe):
+            self.session.command(f"alterparam skew = {skew:.6e}")
+            self.session.command("reset")
+            data = self.transient(read + 0.05e-9, ["v(early)", "v(late)"])
+            return float(np.interp(read, data["time"], data[probe])) > vdd / 2
+
+        sides = {}
+        for side, probe, sign in (("early", "v(early)", -1), ("late", "v(late)", 1)):
+            inside, outside = 0.0, WINDOW_LIMIT
+            for _ in range(WINDOW_STEPS):
+                middle = (inside + outside) / 2
+                if decision(sign * middle, probe):
+                    outside = middle
+                else:
+                    inside = middle
+            if outside >= WINDOW_LIMIT or inside <= 0.0:
+                raise BlockError(f"the {side} decision does not flip between 0 and {WINDOW_LIMIT * 1e12:.0f} ps")
+            sides[side] = (inside + outside) / 2
+        self.log.append(f"sampler window: early beyond {sides['early'] * 1e12:.1f} ps, late beyond"
+                        f" {sides['late'] * 1e12:.1f} ps")
+        return sides
+
+    # delay line
+
+    def line_deck(self, vfast):
+        vdd = self.vdd
+        first = LINE_FIRST_EDGE
+        edges = [first, first + DUTY * PERIOD, first + PERIOD, first + (1 + DUTY) * PERIOD]
+        lines = [
+            f"vref ref_source 0 {pwl(edges, vdd)}",
+            f"rsource ref_source ref_in {SOURCE_OHMS}",
+            "xref vdd 0 ref_in ref_line ref_div ref_buffer",
+            "xdiv vdd 0 ref_div clk_logic tspc_div2",
+            "cw_clk_logic clk_logic 0 20f",
+            "xlinebias vdd 0 vctrl vfast vbn vbp icp_n icp_p line_bias",
+            "* stand-ins for the pump's reference diodes",
+            "xpump_p icp_p icp_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xpump_n icp_n icp_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"vforce vctrl 0 dc {vfast:.6f}",
+        ]
+        lines += [f"vb{bit} b{bit} 0 dc 0" for bit in range(4)]
+        lines.append("xline vdd 0 ref_line t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line")
+        lines.append("* t0 and t8 loaded as in the IP: a detector, two clock buffers and the wire")
+        for tap, enable, wire in ((0, "0", "1f"), (8, "vdd", "4f")):
+            lines += [f"xdet{tap} vdd 0 t{tap} {enable} p{tap} transition_detector",
+                      f"cw_p{tap} p{tap} 0 {wire}",
+                      f"xbuf{tap}a t{tap} 0 0 vdd vdd buf{tap}a sky130_fd_sc_hd__clkbuf_1",
+                      f"xbuf{tap}b t{tap} 0 0 vdd vdd buf{tap}b sky130_fd_sc_hd__clkbuf_1",
+                      f"cw_buf{tap}a buf{tap}a 0 2f", f"cw_buf{tap}b buf{tap}b 0 2f",
+                      f"cw_t{tap} t{tap} 0 8f"]
+        return "\n".join(lines)
+
+    def line_sample(self, band, vctrl, estimate, gap=False):
+        """Second edge from rest at one band and vctrl; estimate sets the run's length."""
+        for bit, level in enumerate(band_levels(band, self.vdd)):
+            self.alter(f"vb{bit}", level)
+        self.alter("vforce", vctrl)
+        last = LINE_FIRST_EDGE + (1 + DUTY if gap else 1) * PERIOD
+        stop = last + 1.15 * estimate + LINE_MARGIN
+        for attempt in range(LINE_RETRIES + 1):
+            data = self.transient(stop, ["v(t0)", "v(t8)"])
+            try:
+                delay, high_gap = second_edge(data["time"], data["v(t0)"], data["v(t8)"], self.vdd, gap)
+                return delay, high_gap
+            except BlockError as error:
+                if attempt == LINE_RETRIES:
+                    raise BlockError(f"band {band} at vctrl {vctrl:.3f} V: {error}") from None
+                self.log.append(f"band {band} at vctrl {vctrl:.3f} V: no second edge by {stop * 1e9:.1f} ns,"
+                                " run again longer")
+                stop += PERIOD
+
+    def line_at_fast(self, vfast):
+        delays, gaps = {}, {}
+        estimate = 1.2 * PERIOD
+        for band in VFAST_BANDS:
+            if delays:
+                estimate = delays[0] * (1 + 0.06 * band)
+            delays[band], gaps[band] = self.line_sample(band, vfast, estimate, gap=True)
+        return delays, gaps
+
+    # the IP at x4
+
+    def ip(self, vfast, band, line_delay):
+        """One run of the IP from x1 to x4.
+
+        The enables of taps 1 to 3 and 5 to 7 start high, fall before the first wave's t6
+        edge and rise again before the second's, so each of those flops changes on the
+        second wave whatever state the operating point left it in. The third wave runs with
+        every tap enabled.
+        """
+        vdd = self.vdd
+        edges = []
+        for cycle in range(IP_EDGES):
+            start = IP_FIRST + cycle * PERIOD
+            edges += [start, start + DUTY * PERIOD]
+        edges = edges[:-1]
+        first_t6 = IP_FIRST + IP_REF_DELAY + 0.75 * line_delay
+        enable = [IP_ENABLE_FALL, first_t6 + PERIOD / 2]
+        if not enable[0] < IP_FIRST < first_t6 < enable[1] - 1e-9:
+            raise BlockError("the enable changes do not fit between the t6 edges")
+        last_wave = IP_FIRST + (IP_EDGES - 1) * PERIOD
+        stop = last_wave + IP_REF_DELAY + line_delay + IP_AFTER_T8
+        lines = [
+            "xdut vdd 0 ref_in clk_out clk_logic b0 b1 b2 b3 en1 en2 en3 en4 en5 en6 en7 en8 hold early late long"
+            " guisca_analog",
+            f"cload clk_out 0 {IP_LOAD}",
+            f"vref ref_source 0 {pwl(edges, vdd)}", f"rsource ref_source ref_in {SOURCE_OHMS}",
+            "vhold hold 0 0",
+            f"vforce xdut.vctrl 0 dc {vfast:.6f}",
+        ]
+        lines += [f"vb{bit} b{bit} 0 dc {level}" for bit, level in enumerate(band_levels(band, vdd))]
+        for tap in range(1, 9):
+            if tap in (4, 8):
+                lines.append(f"ven{tap} en{tap} 0 dc {vdd}")
+            else:
+                lines.append(f"ven{tap} en{tap} 0 {pwl(enable, vdd, start_high=True, edge=50e-12)}")
+        self.load("ip", "\n".join(lines), levels=2)
+        probes = (["v(ref_in)", "v(clk_logic)", "v(clk_out)", "v(xdut.en_tap1)", "v(xdut.en_tap5)"]
+                  + [f"v(xdut.t{tap})" for tap in range(9)] + [f"v(xdut.p{tap})" for tap in range(1, 9)])
+        data = self.transient(stop, probes)
+        figures, notes = ip_figures(data, vdd, wave=IP_EDGES - 1)
+        self.log.extend(notes)
+        return figures
+
+    # everything
+
+    def measure(self, band=None):
+        """Every parameter, the given band (or the one the search is expected to keep)
+        measured at every vctrl point."""
+        vfast, vlo = self.control_range()
+        up_fast, down_fast = self.pump_currents([vfast])
+        self.log.append(f"pump at vfast: up {up_fast[0] * 1e6:.3f} uA, down {down_fast[0] * 1e6:.3f} uA")
+        cloop = self.loop_capacitance(vfast, float(up_fast[0]))
+        overlap, release = self.pfd(vfast)
+        self.log.append(f"pfd: overlap {overlap * 1e12:.1f} ps, release {release * 1e12:.1f} ps after ref")
+        sides = self.window()
+        window = (sides["early"] + sides["late"]) / 2
+
+        self.load("line", self.line_deck(vfast), levels=1)
+        self.fast_delays, self.fast_gaps = self.line_at_fast(vfast)
+        delays_fast = superposed(self.fast_delays)
+        gaps_fast = superposed(self.fast_gaps)
+        self.log.append("line at vfast (ns): " + " ".join(f"{delay * 1e9:.3f}" for delay in delays_fast))
+        self.log.append("high gap at vfast (ps): " + " ".join(f"{gap * 1e12:.1f}" for gap in gaps_fast))
+        check = VFAST_BANDS[-1]
+        sums = superposed({key: value for key, value in self.fast_delays.items() if key != check})
+        self.log.append(f"band {check} at vfast: {self.fast_delays[check] * 1e9:.4f} ns measured,"
+                        f" {sums[check] * 1e9:.4f} ns from the bit steps")
+
+        predicted = search_band(delays_fast, gaps_fast, PERIOD, DUTY, window)
+        self.log.append(f"the search at vfast is expected to keep band {predicted}")
+        # the x4 run needs a line near one period, or taps of successive waves collide
+        ip = self.ip(vfast, predicted, float(delays_fast[predicted]))
+        base = Parameters(vdd=self.vdd, vfast=vfast, vlo=vlo, vctrl=None, delay=None, measured=None,
+                          high_gap=None, gap_measured=None, kept_band=None, check_band=None, iup=None, idn=None,
+                          cloop=cloop, overlap=overlap, window=window, release=release, **ip)
+        return self.keep(base, predicted if band is None else band)
+
+    def keep(self, parameters, band):
+        """The parameters with the vctrl points, pump currents and delay table rebuilt
+        around band, which is measured at every point."""
+        vfast, vlo = parameters.vfast, parameters.vlo
+        if self.loaded != "line":
+            self.load("line", self.line_deck(vfast), levels=1)
+        if band not in self.fast_delays:
+            estimate = superposed(self.fast_delays)[band]
+            self.fast_delays[band], self.fast_gaps[band] = self.line_sample(band, vfast, estimate, gap=True)
+        delays_fast = superposed(self.fast_delays)
+        gaps_fast = superposed(self.fast_gaps)
+        at_fast = self.fast_delays[band]
+        column = self.columns.setdefault(band, {vfast: at_fast})
+
+        # the ends, then secant steps towards the lock point
+        vhi = round(vfast + VHI_ABOVE_FAST, 6)
+        for point in (vhi, vlo):
+            if point not in column:
+                column[point], _ = self.line_sample(band, point, self.estimate(column, point))
+        lock = locate(column, PERIOD)
+        for _ in range(LOCATE_STEPS):
+            if lock is None or min(abs(lock - point) for point in column) < LOCATE_CLOSE:
+                break
+            point = round(lock, 3)
+            column[point], _ = self.line_sample(band, point, self.estimate(column, point))
+            lock = locate(column, PERIOD)
+        points = vctrl_points(vlo, vfast, lock, column)
+        for point in points:
+            if point not in column:
+                column[point], _ = self.line_sample(band, point, self.estimate(column, point))
+        if lock is None:
+            self.log.append(f"band {band} is nowhere one period long between vlo and vfast + 0.1 V")
+
+        other = 0 if band >= 8 else 15
+        checks = {}
+        for point in (vlo, vhi):
+            if (other, point) not in self.checks:
+                estimate = delays_fast[other] * max(1.0, 1 + 2.0 * (vfast - point))
+                self.checks[other, point], _ = self.line_sample(other, point, estimate)
+            checks[point] = self.checks[other, point]
+        scale = band_scale({point: column[point] for point in points}, vfast, (at_fast, delays_fast[other]), checks)
+
+        delay = np.zeros((BANDS, len(points)))
+        measured = np.zeros((BANDS, len(points)), dtype=bool)
+        fast = points.index(vfast)
+        for index, point in enumerate(points):
+            for each in range(BANDS):
+                if index == fast:
+                    delay[each, index] = delays_fast[each]
+                    measured[each, index] = each in self.fast_delays
+                else:
+                    delay[each, index] = column[point] + scale[point] * (delays_fast[each] - at_fast)
+            delay[band, index] = column[point]
+            measured[band, index] = True
+        for point in checks:
+            measured[other, points.index(point)] = True
+        fixed = [fixed_part(column[point], at_fast, scale[point]) for point in checks]
+        self.log.append(f"band {band} at {len(points)} points (V: ns): "
+                        + " ".join(f"{point:.3f}: {column[point] * 1e9:.3f}" for point in points))
+        self.log.append(f"band {other} at {vlo:.3f} and {vhi:.3f} V: "
+                        + " ".join(f"{value * 1e9:.3f}" for value in checks.values())
+                        + " ns; steps between bands scale by "
+                        + " and ".join(f"{scale[point]:.3f}" for point in checks)
+                        + " there (a fixed part of " + " and ".join(f"{value * 1e9:.2f}" for value in fixed)
+                        + " ns)")
+
+        iup, idn = self.pump_currents(points)
+        mismatch = np.max(np.abs(iup - idn) / (iup + idn) * 2)
+        self.log.append(f"pump: up {iup[0] * 1e6:.2f} to {iup[-1] * 1e6:.2f} uA over the points, worst mismatch"
+                        f" {mismatch * 100:.3f}%")
+        gap_measured = np.array([each in self.fast_gaps for each in range(BANDS)])
+        return dataclasses.replace(parameters, vctrl=points, delay=delay, measured=measured, high_gap=gaps_fast,
+                                   gap_measured=gap_measured, kept_band=band, check_band=other, iup=iup, idn=idn)
+
+    @staticmethod
+    def estimate(column, point):
+        """Run length for a line sample: the nearest measured delay, longer towards vlo."""
+        nearest = min(column, key=lambda measured: abs(measured - point))
+        return column[nearest] * max(1.0, 1 + 2.5 * (nearest - point))
+
+
+# figures of the pfd and IP runs
+
+def edge_after(edges, time, before=None):
+    later = edges[edges > time]
+    if before is not None:
+        later = later[later < before]
+    if not len(later):
+        return None
+    return float(later[0])
+
+
+def pfd_figures(data, vdd, after):
+    """Overlap of up and dn at zero phase error after time after, and the release delay."""
+    level = vdd / 2
+    time = data["time"]
+    edges = {name: {kind: measure.crossings(time, data[name], level, kind) for kind in ("rise", "fall")}
+             for name in data if name != "time"}
+    up_on = edge_after(edges["v(up)"]["rise"], after)
+    dn_on = edge_after(edges["v(dn)"]["rise"], after)
+    if up_on is None or dn_on is None:
+        raise BlockError("up or dn never rose at zero phase error")
+    up_off = edge_after(edges["v(up)"]["fall"], up_on)
+    dn_off = edge_after(edges["v(dn)"]["fall"], dn_on)
+    if up_off is None or dn_off is None:
+        raise BlockError("up or dn was not reset")
+    overlap = min(up_off, dn_off) - max(up_on, dn_on)
+    if overlap <= 0:
+        raise BlockError(f"up and dn do not overlap ({overlap * 1e12:.0f} ps): the pfd has a dead zone")
+
+    release_names = [name for name in data if name.endswith(f"{PFD_RELEASE_NODE})")]
+    ref_edge = edge_after(edges["v(ref)"]["rise"], 0.0)
+    if not release_names or ref_edge is None:
+        raise BlockError("no reference edge or pfd release node")
+    release_edge = edge_after(edges[release_names[0]]["rise"], ref_edge)
+    if release_edge is None or release_edge > after:
+        raise BlockError("the pfd was not released by the first reference edge")
+    return overlap, release_edge - ref_edge
+
+
+def ip_figures(data, vdd, wave):
+    """Delays of the IP run; wave is the index of the reference edge whose wave has every
+    tap enabled."""
+    level = vdd / 2
+    time = data["time"]
+
+    def rises(name):
+        return measure.crossings(time, data[name], level, "rise")
+
+    def falls(name):
+        return measure.crossings(time, data[name], level, "fall")
+
+    notes = []
+    ref = rises("v(ref_in)")
+    t0 = rises("v(xdut.t0)")
+    if len(ref) <= wave or len(t0) <= wave or np.any(t0[:wave + 1] <= ref[:wave + 1]):
+        raise BlockError("the reference edges did not all reach t0")
+    ref_delay = t0[1] - ref[1]
+
+    # the logic clocks on the rising edge of clk_logic; the first edge from rest is skipped
+    clock = rises("v(clk_logic)")
+    div_delay = None
+    for edge in ref[1:]:
+        found = edge_after(clock, edge, edge + PERIOD / 2)
+        if found is not None:
+            div_delay = found - edge
+            break
+    if div_delay is None:
+        raise BlockError("no rising clk_logic edge after the second or third reference edge")
+
+    # the last rise of each enable is the one forced by the stimulus, and it must come
+    # before its own tap's edge in the last wave
+    retimed = []
+    for enabled, clock in ((1, 6), (5, 2)):
+        changes = rises(f"v(xdut.en_tap{enabled})")
+        if not len(changes):
+            raise BlockError(f"en_tap{enabled} never rose")
+        clocks = rises(f"v(xdut.t{clock})")
+        earlier = clocks[clocks < changes[-1]]
+        if not len(earlier) or changes[-1] - earlier[-1] > PERIOD / 4:
+            raise BlockError(f"en_tap{enabled} did not rise within a quarter period of a t{clock} edge")
+        own = rises(f"v(xdut.t{enabled})")
+        if len(own) <= wave or changes[-1] > own[wave]:
+            raise BlockError(f"en_tap{enabled} rose after its tap's edge in the last wave")
+        retimed.append(changes[-1] - earlier[-1])
+    notes.append(f"retime: t6 to en1 {retimed[0] * 1e12:.1f} ps, t2 to en5 {retimed[1] * 1e12:.1f} ps")
+
+    # every wave reaches every tap, so the k-th edge of a tap belongs to the k-th wave even
+    # when the line is longer than a period
+    detector, width, starts = [], [], []
+    for tap in range(1, 9):
+        edges = rises(f"v(xdut.t{tap})")
+        if len(edges) <= wave:
+            raise BlockError(f"the last wave did not reach t{tap}")
+        edge = edges[wave]
+        start = edge_after(falls(f"v(xdut.p{tap})"), edge, edge + PERIOD / 4)
+        if start is None:
+            raise BlockError(f"tap {tap} gave no detector pulse")
+        end = edge_after(rises(f"v(xdut.p{tap})"), start)
+        if end is None:
+            raise BlockError(f"the detector pulse of tap {tap} did not end")
+        detector.append(start - edge)
+        width.append(end - start)
+        starts.append(start)
+
+    # the TPL toggles once a pulse, so pulses and clk_out edges pair in order; the last
+    # pulses may not have reached clk_out when the run ends
+    pulses = np.sort(np.concatenate([falls(f"v(xdut.p{tap})") for tap in range(1, 9)]))
+    toggles = np.sort(np.concatenate([rises("v(clk_out)"), falls("v(clk_out)")]))
+    if len(toggles) > len(pulses) or len(toggles) < len(pulses) - 2:
+        raise BlockError(f"{len(pulses)} detector pulses but {len(toggles)} clk_out edges")
+    paired = toggles - pulses[:len(toggles)]
+    if np.any(paired <= 0) or np.any(paired > PERIOD / 4):
+        raise BlockError("clk_out edges do not follow the detector pulses")
+    combiner = []
+    for start in starts:
+        index = int(np.searchsorted(pulses, start))
+        if index < len(paired):
+            combiner.append(paired[index])
+    if len(combiner) < 6:
+        raise BlockError("too few pulses of the last wave reached clk_out")
+    notes.append(f"detector {np.min(detector) * 1e12:.1f} to {np.max(detector) * 1e12:.1f} ps, pulse"
+                 f" {np.min(width) * 1e12:.1f} to {np.max(width) * 1e12:.1f} ps, combiner"
+                 f" {np.min(combiner) * 1e12:.1f} to {np.max(combiner) * 1e12:.1f} ps")
+    figures = dict(ref_delay=float(ref_delay), div_delay=float(div_delay), detector=float(np.mean(detector)),
+                   pulse=float(np.mean(width)), combiner=float(np.mean(combiner)), retime=float(np.mean(retimed)))
+    return figures, notes
+
+
+def measure_blocks(folder, vdd, header=None, netlist=None, band=None, log=None):
+    """Parameters of the model at the corner signoff gives, with band measured at every point."""
+    blocks = Blocks(folder, vdd, header or os.environ.get("SIGNOFF_HEADER"),
+                    netlist or os.environ.get("SIGNOFF_NETLIST"), log)
+    try:
+        return blocks.measure(band)
+    finally:
+        blocks.close()

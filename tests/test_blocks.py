@@ -1,0 +1,419 @@
+import pathlib
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+PERIOD = 5e-9
+RAMP = 40e-12
+STEP = 2e-12
+
+
+def clock(time, rises, falls):
+    """Levels of a clock with linear edges of RAMP (s), starting low."""
+    changes = sorted([(edge, 1.0) for edge in rises] + [(edge, 0.0) for edge in falls])
+    level = np.zeros_like(time)
+    state = 0.0
+    for edge, target in changes:
+        ramp = np.clip((time - edge) / RAMP, 0.0, 1.0)
+        level = np.where(time >= edge, state + (target - state) * ramp, level)
+        state = target
+    return VDD * level
+
+
+def grid(stop):
+    return np.arange(0.0, stop, STEP)
+
+
+def line_wave(delay, gap=0.0, high=0.5 * PERIOD, first=0.1e-9):
+    time = grid(first + 2 * PERIOD + delay + 1e-9)
+    rises0 = [first, first + PERIOD]
+    falls0 = [edge + high for edge in rises0]
+    t0 = clock(time, rises0, falls0)
+    t8 = clock(time, [edge + delay for edge in rises0], [edge + delay + gap for edge in falls0])
+    return time, t0, t8
+
+
+class SecondEdge(unittest.TestCase):
+    def test_known_delay(self):
+        for delay in (3.2e-9, 5.0e-9, 7.9e-9, 11.5e-9):
+            time, t0, t8 = line_wave(delay)
+            measured, gap = blocks.second_edge(time, t0, t8, VDD)
+            self.assertAlmostEqual(measured, delay, delta=2e-12)
+            self.assertIsNone(gap)
+
+    def test_gap_sign(self):
+        time, t0, t8 = line_wave(4.7e-9, gap=37e-12)
+        delay, gap = blocks.second_edge(time, t0, t8, VDD, gap=True)
+        self.assertAlmostEqual(gap, 37e-12, delta=2e-12)
+        time, t0, t8 = line_wave(4.7e-9, gap=-25e-12)
+        self.assertAlmostEqual(blocks.second_edge(time, t0, t8, VDD, gap=True)[1], -25e-12, delta=2e-12)
+
+    def test_second_not_first(self):
+        # the first edge from rest is slower; only the second counts
+        time = grid(16e-9)
+        t0 = clock(time, [0.1e-9, 5.1e-9], [2.6e-9, 7.6e-9])
+        t8 = clock(time, [0.1e-9 + 4.9e-9, 5.1e-9 + 4.7e-9], [2.6e-9 + 4.9e-9, 7.6e-9 + 4.7e-9])
+        self.assertAlmostEqual(blocks.second_edge(time, t0, t8, VDD)[0], 4.7e-9, delta=2e-12)
+
+    def test_swapped_taps(self):
+        time, t0, t8 = line_wave(4.7e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.second_edge(time, t8, t0, VDD)
+
+    def test_missing_second_edge(self):
+        time, t0, t8 = line_wave(4.7e-9)
+        cut = time < 0.1e-9 + PERIOD + 4.0e-9
+        with self.assertRaises(blocks.BlockError):
+            blocks.second_edge(time[cut], t0[cut], t8[cut], VDD)
+
+    def test_missing_fall(self):
+        time, t0, t8 = line_wave(4.7e-9)
+        cut = time < 0.1e-9 + PERIOD + 4.8e-9
+        blocks.second_edge(time[cut], t0[cut], t8[cut], VDD)
+        with self.assertRaises(blocks.BlockError):
+            blocks.second_edge(time[cut], t0[cut], t8[cut], VDD, gap=True)
+
+
+class BandSums(unittest.TestCase):
+    def test_sums(self):
+        measured = {0: 3.0, 1: 3.2, 2: 3.4, 4: 3.8, 8: 4.6}
+        values = blocks.superposed(measured)
+        self.assertAlmostEqual(values[15], 3.0 + 0.2 + 0.4 + 0.8 + 1.6)
+        self.assertAlmostEqual(values[6], 3.0 + 0.4 + 0.8)
+        self.assertAlmostEqual(values[9], 3.0 + 0.2 + 1.6)
+
+    def test_measured_kept(self):
+        values = blocks.superposed({0: 3.0, 1: 3.2, 2: 3.4, 4: 3.8, 8: 4.6, 15: 5.9})
+        self.assertEqual(values[15], 5.9)
+
+    def test_missing_bit(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.superposed({0: 3.0, 1: 3.2, 2: 3.4, 8: 4.6})
+
+
+def physical_table(points, fixed=1.5e-9):
+    """D(b, v) = F + G(b) / I(v): a fixed part and one that scales with the band capacitance."""
+    current = {point: 1.0 + 2.2 * max(point - 0.43, 0.0) for point in points}
+    return {(band, point): fixed + (2.0e-9 + 0.25e-9 * band) / current[point]
+            for band in range(16) for point in points}
+
+
+class BandScale(unittest.TestCase):
+    points = [0.43, 0.58, 0.672, 0.692, 0.712, 0.732, 0.757, 0.782, 0.807, 0.832]
+    vfast = 0.732
+
+    def derive(self, kept, other, table):
+        column = {point: table[kept, point] for point in self.points}
+        checks = {point: table[other, point] for point in (self.points[0], self.points[-1])}
+        scale = blocks.band_scale(column, self.vfast, (table[kept, self.vfast], table[other, self.vfast]), checks)
+        return {(band, point): column[point] + scale[point] * (table[band, self.vfast] - table[kept, self.vfast])
+                for band in range(16) for point in self.points}, scale
+
+    def test_exact_for_fixed_and_scaled_parts(self):
+        table = physical_table(self.points)
+        for kept, other in ((10, 0), (3, 15)):
+            derived, scale = self.derive(kept, other, table)
+            self.assertEqual(scale[self.vfast], 1.0)
+            for key, value in table.items():
+                self.assertAlmostEqual(derived[key], value, delta=1e-15)
+
+    def test_fixed_part(self):
+        table = physical_table(self.points, fixed=0.8e-9)
+        _, scale = self.derive(10, 0, table)
+        for point in (self.points[0], self.points[-1]):
+            self.assertAlmostEqual(blocks.fixed_part(table[10, point], table[10, self.vfast], scale[point]),
+                                   0.8e-9, delta=1e-15)
+
+    def test_scale_direction(self):
+        # a band's step grows where the line is slow and shrinks where it is fast
+        _, scale = self.derive(10, 0, physical_table(self.points))
+        self.assertGreater(scale[self.points[0]], 1.5)
+        self.assertLess(scale[self.points[-1]], 1.0)
+
+    def test_same_delay_fails(self):
+        table = physical_table(self.points)
+        column = {point: table[10, point] for point in self.points}
+        with self.assertRaises(blocks.BlockError):
+            blocks.band_scale(column, self.vfast, (table[10, self.vfast], table[10, self.vfast]), {})
+
+    def test_missing_check_side(self):
+        table = physical_table(self.points)
+        column = {point: table[10, point] for point in self.points}
+        checks = {self.points[0]: table[0, self.points[0]]}
+        with self.assertRaises(blocks.BlockError):
+            blocks.band_scale(column, self.vfast, (table[10, self.vfast], table[0, self.vfast]), checks)
+
+
+class Sampler(unittest.TestCase):
+    window = 100e-12
+
+    def decide(self, delay, duty=0.5, gap=0.0):
+        return blocks.sampler_decision(delay, PERIOD, duty, gap, self.window)
+
+    def test_in_window(self):
+        for delay in (PERIOD - 90e-12, PERIOD, PERIOD + 90e-12):
+            self.assertEqual(self.decide(delay), (False, False, False))
+
+    def test_early_and_late(self):
+        self.assertEqual(self.decide(PERIOD - 120e-12), (True, False, False))
+        self.assertEqual(self.decide(PERIOD + 120e-12), (False, True, False))
+
+    def test_long(self):
+        self.assertTrue(self.decide(1.2 * PERIOD)[2])
+        self.assertFalse(self.decide(1.1 * PERIOD)[2])
+
+    def test_search(self):
+        delays = [3.2e-9 + 0.185e-9 * band for band in range(16)]
+        gaps = [20e-12] * 16
+        # band 10 is 5.05 ns, inside T + W; band 11 is 5.235 ns, late
+        self.assertEqual(blocks.search_band(delays, gaps, PERIOD, 0.5, self.window), 10)
+        self.assertEqual(blocks.search_band(delays[::-1], gaps, PERIOD, 0.5, self.window), 15)
+
+    def test_search_all_late(self):
+        delays = [5.3e-9 + 0.1e-9 * band for band in range(16)]
+        self.assertEqual(blocks.search_band(delays, [0.0] * 16, PERIOD, 0.5, self.window), 0)
+
+
+class Points(unittest.TestCase):
+    def check_grid(self, points, vlo, vfast):
+        self.assertEqual(points[0], vlo)
+        self.assertAlmostEqual(points[-1], vfast + 0.1, places=9)
+        self.assertIn(vfast, points)
+        self.assertTrue(np.all(np.diff(points) > 0))
+        self.assertGreaterEqual(len(points), 6)
+
+    def test_dense_around_lock_below_vfast(self):
+        points = blocks.vctrl_points(0.4946, 0.7741, lock=0.6533, measured=[0.653])
+        self.check_grid(points, 0.4946, 0.7741)
+        self.assertIn(0.653, points)
+        dense = [point for point in points if point >= 0.6533 - 0.03]
+        self.assertLessEqual(max(np.diff(dense)), 0.025 + 1e-9)
+        self.assertLessEqual(max(np.diff(points)), 0.15 + 1e-9)
+        self.assertTrue(any(gap > 0.025 for gap in np.diff(points)))
+
+    def test_dense_around_lock_above_vfast(self):
+        points = blocks.vctrl_points(0.4287, 0.732, lock=0.7418)
+        self.check_grid(points, 0.4287, 0.732)
+        dense = [point for point in points if point >= 0.7418 - 0.03]
+        self.assertLessEqual(max(np.diff(dense)), 0.025 + 1e-9)
+        self.assertGreater(min(dense), 0.70)
+
+    def test_no_lock(self):
+        points = blocks.vctrl_points(0.4287, 0.732)
+        self.check_grid(points, 0.4287, 0.732)
+        self.assertLessEqual(max(np.diff([point for point in points if point >= 0.702])), 0.025 + 1e-9)
+
+    def test_measured_outside_ignored(self):
+        points = blocks.vctrl_points(0.4287, 0.732, measured=[0.2, 0.95])
+        self.check_grid(points, 0.4287, 0.732)
+
+    def test_vfast_below_vlo(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.vctrl_points(0.8, 0.732)
+
+    def test_locate(self):
+        column = {0.43: 7.4e-9, 0.73: 5.1e-9, 0.83: 4.4e-9}
+        self.assertAlmostEqual(blocks.locate(column, 5.0e-9), 0.73 + 0.1 / 7, places=9)
+        self.assertAlmostEqual(blocks.locate(column, 6.0e-9), 0.73 - 0.3 * 0.9 / 2.3, places=9)
+        self.assertIsNone(blocks.locate(column, 4.0e-9))
+        self.assertIsNone(blocks.locate(column, 8.0e-9))
+
+
+def parameters(points=None):
+    points = points or blocks.vctrl_points(0.43, 0.732)
+    table = physical_table(points)
+    delay = np.array([[table[band, point] for point in points] for band in range(16)])
+    measured = np.zeros(delay.shape, dtype=bool)
+    measured[10] = True
+    measured[[0, 1, 2, 4, 8, 15], points.index(0.732)] = True
+    return blocks.Parameters(
+        vdd=1.8, vfast=0.732, vlo=0.43, vctrl=points, delay=delay, measured=measured,
+        high_gap=np.full(16, 20e-12), gap_measured=np.arange(16) < 3, kept_band=10, check_band=0,
+        iup=np.full(len(points), 55e-6), idn=np.full(len(points), 54.9e-6), cloop=3.5e-12, overlap=340e-12,
+        window=100e-12, ref_delay=200e-12, div_delay=330e-12, detector=100e-12, pulse=200e-12, combiner=640e-12,
+        retime=430e-12, release=410e-12)
+
+
+def read_keys(text):
+    keys = {}
+    for line in text.splitlines():
+        if line.startswith("#"):
+            continue
+        words = line.split()
+        keys.setdefault(words[0], []).append(words[1:])
+    return keys
+
+
+class ParameterFile(unittest.TestCase):
+    def test_every_key(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "params.txt"
+            parameters().write(path)
+            keys = read_keys(path.read_text())
+        points = len(keys["vctrl"])
+        self.assertEqual(int(keys["points"][0][0]), points)
+        self.assertEqual(len(keys["delay"]), 16 * points)
+        self.assertEqual(len(keys["high_gap"]), 16)
+        self.assertEqual(len(keys["iup"]), points)
+        self.assertEqual(len(keys["idn"]), points)
+        for name in ("vdd", "vfast", "cloop", "overlap", "window", "ref_delay", "div_delay", "detector", "pulse",
+                     "combiner", "retime", "release", "end"):
+            self.assertIn(name, keys)
+        values = [float(value) for _, value in keys["vctrl"]]
+        self.assertGreaterEqual(values[-1], float(keys["vfast"][0][0]) + 0.1)
+        self.assertEqual(list(keys)[-1], "end")
+
+    def test_known_value(self):
+        text = "\n".join(parameters().lines())
+        self.assertIn("cloop 3.500000e-12", text)
+        self.assertIn("delay 10 0 ", text)
+
+    def test_table_lookups(self):
+        item = parameters()
+        self.assertAlmostEqual(item.delay_at(10, 0.732), item.delay[10, item.vctrl.index(0.732)])
+        vctrl = item.vctrl_for(10, 4.9e-9)
+        self.assertAlmostEqual(item.delay_at(10, vctrl), 4.9e-9, delta=1e-15)
+        with self.assertRaises(blocks.BlockError):
+            item.delay_at(10, 0.9)
+
+    def test_bad_tables(self):
+        for change in ("descending", "short", "nan", "negative current", "no span", "negative delay"):
+            item = parameters()
+            if change == "descending":
+                item.vctrl = item.vctrl[::-1]
+            elif change == "short":
+                item.vctrl = item.vctrl[:-1]
+            elif change == "nan":
+                item.delay[3, 2] = float("nan")
+            elif change == "negative current":
+                item.idn[0] = -1e-6
+            elif change == "no span":
+                item.vfast = 0.74
+            elif change == "negative delay":
+                item.retime = -1e-12
+            with self.subTest(change=change), self.assertRaises(blocks.BlockError):
+                item.check()
+
+
+def pfd_wave(up_on, up_off, dn_on, dn_off, release=1.41e-9):
+    time = grid(9e-9)
+    ref = clock(time, [1.0e-9, 6.0e-9], [3.5e-9, 8.5e-9])
+    up = clock(time, [up_on], [up_off])
+    dn = clock(time, [dn_on], [dn_off])
+    reset = clock(time, [release], [])
+    return {"time": time, "v(ref)": ref, "v(up)": up, "v(dn)": dn, "v(xpfd.reset_n)": reset}
+
+
+class PfdFigures(unittest.TestCase):
+    def test_known_overlap(self):
+        overlap, release = blocks.pfd_figures(pfd_wave(6.20e-9, 6.56e-9, 6.23e-9, 6.55e-9), VDD, 3.5e-9)
+        self.assertAlmostEqual(overlap, 6.55e-9 - 6.23e-9, delta=2e-12)
+        self.assertAlmostEqual(release, 0.41e-9, delta=2e-12)
+
+    def test_order_of_up_and_dn(self):
+        first = blocks.pfd_figures(pfd_wave(6.20e-9, 6.60e-9, 6.30e-9, 6.50e-9), VDD, 3.5e-9)[0]
+        second = blocks.pfd_figures(pfd_wave(6.30e-9, 6.50e-9, 6.20e-9, 6.60e-9), VDD, 3.5e-9)[0]
+        self.assertAlmostEqual(first, 0.2e-9, delta=2e-12)
+        self.assertAlmostEqual(second, 0.2e-9, delta=2e-12)
+
+    def test_dead_zone(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.pfd_figures(pfd_wave(6.2e-9, 6.3e-9, 6.4e-9, 6.5e-9), VDD, 3.5e-9)
+
+    def test_no_release(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.pfd_figures(pfd_wave(6.2e-9, 6.5e-9, 6.2e-9, 6.5e-9, release=4.0e-9), VDD, 3.5e-9)
+
+
+def ip_wave(combiner=640e-12, detector=100e-12, width=200e-12, stage=0.59e-9, missing=None):
+    """An IP run: three reference edges, taps stage apart, enables from x1 to x4 as the
+    bench drives them."""
+    ref_delay, div_delay, retime = 0.2e-9, 0.33e-9, 0.43e-9
+    time = grid(19e-9)
+    refs = [0.5e-9 + cycle * PERIOD for cycle in range(3)]
+    data = {"time": time, "v(ref_in)": clock(time, refs, [edge + PERIOD / 2 for edge in refs[:2]])}
+    taps = {tap: [edge + ref_delay + tap * stage for edge in refs] for tap in range(9)}
+    for tap, rises in taps.items():
+        data[f"v(xdut.t{tap})"] = clock(time, rises, [edge + PERIOD / 2 for edge in rises])
+    data["v(clk_logic)"] = clock(time, [refs[1] + div_delay], [refs[0] + 0.26e-9, refs[2] + 0.26e-9])
+    en1 = taps[6][1] + retime
+    en5 = taps[2][2] + retime
+    data["v(xdut.en_tap1)"] = clock(time, [taps[6][0] + retime, en1], [taps[6][0] + 0.8e-9])
+    data["v(xdut.en_tap5)"] = clock(time, [en5], [])
+    starts = []
+    for tap in range(1, 9):
+        enabled = {4: 0.0, 8: 0.0}.get(tap, en1 if tap < 5 else en5)
+        lost = missing is not None and missing[0] == tap
+        falls = [edge + detector for edge in taps[tap] if edge > enabled and not (lost and edge > missing[1])]
+        data[f"v(xdut.p{tap})"] = VDD - clock(time, falls, [edge + width for edge in falls])
+        starts += falls
+    toggles = sorted(edge + combiner for edge in starts if edge + combiner < time[-1] - 0.1e-9)
+    data["v(clk_out)"] = clock(time, toggles[0::2], toggles[1::2])
+    return data
+
+
+class IpFigures(unittest.TestCase):
+    def test_known_delays(self):
+        figures, _ = blocks.ip_figures(ip_wave(), VDD, 2)
+        self.assertAlmostEqual(figures["ref_delay"], 0.2e-9, delta=3e-12)
+        self.assertAlmostEqual(figures["div_delay"], 0.33e-9, delta=3e-12)
+        self.assertAlmostEqual(figures["retime"], 0.43e-9, delta=3e-12)
+        self.assertAlmostEqual(figures["detector"], 100e-12, delta=3e-12)
+        self.assertAlmostEqual(figures["pulse"], 200e-12, delta=3e-12)
+        self.assertAlmostEqual(figures["combiner"], 640e-12, delta=3e-12)
+
+    def test_combiner_longer_than_tap_spacing(self):
+        # the TPL toggles once a pulse, so edges pair in order even when the delay exceeds
+        # the spacing of the pulses
+        figures, _ = blocks.ip_figures(ip_wave(combiner=300e-12, stage=0.5e-9), VDD, 2)
+        self.assertAlmostEqual(figures["combiner"], 300e-12, delta=3e-12)
+        figures, _ = blocks.ip_figures(ip_wave(combiner=700e-12, stage=0.5e-9), VDD, 2)
+        self.assertAlmostEqual(figures["combiner"], 700e-12, delta=3e-12)
+
+    def test_line_longer_than_period(self):
+        figures, _ = blocks.ip_figures(ip_wave(stage=0.82e-9), VDD, 2)
+        self.assertAlmostEqual(figures["detector"], 100e-12, delta=3e-12)
+        self.assertAlmostEqual(figures["combiner"], 640e-12, delta=3e-12)
+        self.assertAlmostEqual(figures["retime"], 0.43e-9, delta=3e-12)
+
+    def test_missing_pulse(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.ip_figures(ip_wave(missing=(3, 10e-9)), VDD, 2)
+
+    def test_missing_probe(self):
+        data = ip_wave()
+        del data["v(xdut.en_tap5)"]
+        with self.assertRaises(KeyError):
+            blocks.ip_figures(data, VDD, 2)
+
+    def test_late_enable(self):
+        data = ip_wave()
+        time = data["time"]
+        data["v(xdut.en_tap5)"] = clock(time, [14.5e-9], [])
+        with self.assertRaises(blocks.BlockError):
+            blocks.ip_figures(data, VDD, 2)
+
+
+class Pwl(unittest.TestCase):
+    def test_levels(self):
+        text = blocks.pwl([1e-9, 2e-9], 1.8)
+        self.assertTrue(text.startswith("pwl(0 0 1.000000e-09 0 1.070000e-09 1.8 2.000000e-09 1.8"))
+        self.assertTrue(blocks.pwl([1e-9], 1.8, start_high=True).startswith("pwl(0 1.8"))
+        with self.assertRaises(blocks.BlockError):
+            blocks.pwl([0.0], 1.8)
+
+    def test_band_levels(self):
+        self.assertEqual(blocks.band_levels(10, 1.8), [0.0, 1.8, 0.0, 1.8])
+        with self.assertRaises(blocks.BlockError):
+            blocks.band_levels(16, 1.8)
+
+
+if __name__ == "__main__":
+    unittest.main()
