@@ -27,6 +27,22 @@ LINE_FIRST_EDGE = 0.1e-9
 LINE_MARGIN = 0.3e-9
 LINE_RETRIES = 2
 
+# line lag: a vctrl step on line_bias with the line at rest, read through the line's delay per
+# volt of vbn and of vbp (first edge from rest, which costs half a second edge)
+LAG_STEP = 5e-3
+LAG_START = 2e-9
+LAG_STOP = 200e-9
+LAG_MAX_STEP = 0.5e-9
+LAG_SHIFT = 10e-3
+LAG_SAMPLE = 0.25e-9
+LAG_FAST_RANGE = (0.2e-9, 40e-9)
+LAG_SLOW_LIMIT = 2e-6
+LAG_GRID = 60
+LAG_REFINE = 3
+LAG_RESIDUAL = 0.05
+# the step's delay change against the table's slope there, a check of the sensitivities
+LAG_GAIN_TOLERANCE = 0.3
+
 # bands measured at vfast; the others are sums of their bits' steps over band 0
 VFAST_BANDS = (0, 1, 2, 4, 8, 15)
 
@@ -130,6 +146,19 @@ def second_edge(time, t0, t8, vdd, gap=False):
     if fall8[1] <= rise8[1] or fall0[1] <= rise0[1]:
         raise BlockError("a falling edge precedes its rising edge")
     return delay, (fall8[1] - rise8[1]) - (fall0[1] - rise0[1])
+
+
+def first_edge(time, t0, t8, vdd):
+    """Delay from the first t0 rising edge to the first t8 rising edge after it."""
+    level = vdd / 2
+    rise0 = measure.crossings(time, t0, level, "rise")
+    if not len(rise0):
+        raise BlockError("t0 never rose")
+    rise8 = measure.crossings(time, t8, level, "rise")
+    rise8 = rise8[rise8 > rise0[0]]
+    if not len(rise8):
+        raise BlockError("no t8 edge after the first t0 edge")
+    return float(rise8[0] - rise0[0])
 
 
 def superposed(measured):
@@ -248,6 +277,97 @@ def locate(column, target):
         return None
 
 
+def lag_response(time, vbn, vbp, start, per_vbn, per_vbp):
+    """Line delay change after a vctrl step at start, from the bias nodes and the line's delay
+    per volt of vbn and of vbp; returns the times from the step and the changes (s)."""
+    arrays = [np.asarray(values, dtype=float) for values in (time, vbn, vbp)]
+    if any(values.ndim != 1 or values.shape != arrays[0].shape for values in arrays):
+        raise BlockError("time, vbn and vbp must be equal one-dimensional arrays")
+    time, vbn, vbp = arrays
+    if not all(np.all(np.isfinite(values)) for values in arrays) or np.any(np.diff(time) <= 0):
+        raise BlockError("the bias record is not finite or not in time order")
+    if not all(math.isfinite(value) for value in (start, per_vbn, per_vbp)):
+        raise BlockError("the step time and the sensitivities must be finite")
+    if not time[0] < start < time[-1]:
+        raise BlockError("the record does not span the step")
+    after = time > start
+    change = (per_vbn * (vbn[after] - np.interp(start, time, vbn))
+              + per_vbp * (vbp[after] - np.interp(start, time, vbp)))
+    return time[after] - start, change
+
+
+def lag_fit(time, change):
+    """Two first-order lags in parallel fitted to a step response.
+
+    change(t) = final (1 - (1 - share) exp(-t/fast) - share exp(-t/slow)), by least squares on a
+    uniform resampling, exhaustive over fast and slow on logarithmic grids that narrow around
+    the best pair, and linear in the two amplitudes. Returns fast, slow, share and final.
+    """
+    time = np.asarray(time, dtype=float)
+    change = np.asarray(change, dtype=float)
+    if time.ndim != 1 or time.shape != change.shape or len(time) < 20:
+        raise BlockError("a step response needs equal arrays of at least 20 samples")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(change)):
+        raise BlockError("the step response is not finite")
+    if time[0] < 0 or np.any(np.diff(time) <= 0):
+        raise BlockError("the step response is not in time order from the step")
+    grid = np.arange(time[0], time[-1], LAG_SAMPLE)
+    if len(grid) < 20:
+        raise BlockError("the step response is too short")
+    values = np.interp(grid, time, change)
+    if not np.max(np.abs(values)) > 0:
+        raise BlockError("the line does not respond to the step")
+
+    def residuals(fast, slows):
+        first = 1 - np.exp(-grid / fast)
+        second = 1 - np.exp(-grid[:, None] / slows[None, :])
+        # normal equations of the two amplitudes, for every slow at once
+        aa = first @ first
+        ab = first @ second
+        bb = np.sum(second * second, axis=0)
+        ay = first @ values
+        by = second.T @ values
+        det = aa * bb - ab * ab
+        amp_fast = (ay * bb - by * ab) / det
+        amp_slow = (by * aa - ay * ab) / det
+        error = np.sum((values[:, None] - amp_fast * first[:, None] - amp_slow * second) ** 2, axis=0)
+        # both parts move the same way, or the response is not two lags in parallel
+        error[(amp_fast * amp_slow < 0) | ~np.isfinite(error)] = np.inf
+        return error, amp_fast, amp_slow
+
+    fasts = np.geomspace(*LAG_FAST_RANGE, LAG_GRID)
+    ratio = fasts[1] / fasts[0]
+    best = None
+    for fast in fasts:
+        slows = np.geomspace(fast * ratio, LAG_SLOW_LIMIT, LAG_GRID)
+        error, amp_fast, amp_slow = residuals(fast, slows)
+        index = int(np.argmin(error))
+        if best is None or error[index] < best[0]:
+            best = (error[index], fast, slows[index], amp_fast[index], amp_slow[index])
+    if not np.isfinite(best[0]):
+        raise BlockError("no pair of lags in parallel fits the step response")
+    for _ in range(LAG_REFINE):
+        _, fast, slow, _, _ = best
+        for near in np.geomspace(fast / ratio, fast * ratio, 9):
+            slows = np.geomspace(slow / ratio, slow * ratio, 9)
+            slows = slows[slows > near * 1.01]
+            if not len(slows):
+                continue
+            error, amp_fast, amp_slow = residuals(near, slows)
+            index = int(np.argmin(error))
+            if error[index] < best[0]:
+                best = (error[index], near, slows[index], amp_fast[index], amp_slow[index])
+        ratio = np.sqrt(ratio)
+    error, fast, slow, amp_fast, amp_slow = best
+    final = amp_fast + amp_slow
+    if not np.sqrt(error / len(grid)) <= LAG_RESIDUAL * abs(final):
+        raise BlockError(f"two lags in parallel leave {np.sqrt(error / len(grid)) / abs(final) * 100:.1f}% of the"
+                         " step response unexplained")
+    if fast <= LAG_FAST_RANGE[0] * 1.01 or fast >= LAG_FAST_RANGE[1] / 1.01 or slow >= LAG_SLOW_LIMIT / 1.01:
+        raise BlockError(f"the fitted lags ({fast * 1e9:.3g} and {slow * 1e9:.3g} ns) lie at the ends of their grids")
+    return float(fast), float(slow), float(amp_slow / final), float(final)
+
+
 @dataclasses.dataclass
 class Parameters:
     vdd: float
@@ -272,6 +392,9 @@ class Parameters:
     combiner: float
     retime: float
     release: float
+    line_lag: float = None
+    line_slow_lag: float = None
+    line_slow_share: float = None
 
     def lines(self):
         kept, other = self.kept_band, self.check_band
@@ -286,6 +409,10 @@ class Parameters:
             f" {kept} plus the band's step over band {kept} at vfast, scaled as band {other}'s at the first and"
             f" last points and linearly in band {kept}'s delay between",
             f"# high_gap measured for bands {gaps}, the others from the steps of their bits",
+            "# line_lag, line_slow_lag and line_slow_share: the stages see vctrl through two first-order lags in"
+            f" parallel, fitted to the delay change of band {kept}'s line (the bias nodes after a"
+            f" {LAG_STEP * 1e3:g} mV vctrl step with the line at rest, weighted by the line's delay per volt of vbn"
+            " and of vbp on its first edge from rest)",
             f"vdd {self.vdd:.6g}",
             f"vfast {self.vfast:.6f}",
             f"points {len(self.vctrl)}",
@@ -299,6 +426,9 @@ class Parameters:
         for name in ("cloop", "overlap", "window", "ref_delay", "div_delay", "detector", "pulse", "combiner",
                      "retime", "release"):
             lines.append(f"{name} {getattr(self, name):.6e}")
+        if self.line_lag is not None:
+            lines += [f"line_lag {self.line_lag:.6e}", f"line_slow_lag {self.line_slow_lag:.6e}",
+                      f"line_slow_share {self.line_slow_share:.6f}"]
         lines.append("end")
         return lines
 
@@ -328,6 +458,13 @@ class Parameters:
             value = getattr(self, name)
             if not math.isfinite(value) or value < 0:
                 raise BlockError(f"{name} {value!r} must be a delay of 0 or more")
+        lags = (self.line_lag, self.line_slow_lag, self.line_slow_share)
+        if any(value is not None for value in lags):
+            if any(value is None or not math.isfinite(value) for value in lags):
+                raise BlockError("line_lag, line_slow_lag and line_slow_share must all be set and finite")
+            if not 0 < self.line_lag <= self.line_slow_lag or not 0 <= self.line_slow_share <= 1:
+                raise BlockError("the line lags must be positive, the slow one not the shorter, and its share within"
+                                 " 0 to 1")
 
     def delay_at(self, band, vctrl):
         """Line delay at a vctrl, linear between points as the model takes it."""
@@ -363,7 +500,7 @@ class Blocks:
         self.loaded = None
         self.runs = 0
         self.fast_delays, self.fast_gaps = {}, {}
-        self.columns, self.checks = {}, {}
+        self.columns, self.checks, self.lags = {}, {}, {}
 
     def close(self):
         self.session.close()
@@ -557,7 +694,9 @@ class Blocks:
 
     # delay line
 
-    def line_deck(self, vfast):
+    def line_deck(self, vfast, lag=False):
+        """The line and its bias at vfast; with lag, series sources shift vbn and vbp and step
+        vctrl, and the IP's wire loads sit on vbn and vbp."""
         vdd = self.vdd
         first = LINE_FIRST_EDGE
         edges = [first, first + DUTY * PERIOD, first + PERIOD, first + (1 + DUTY) * PERIOD]
@@ -574,6 +713,11 @@ class Blocks:
             f"vforce vctrl 0 dc {vfast:.6f}",
         ]
         lines += [f"vb{bit} b{bit} 0 dc 0" for bit in range(4)]
+        if lag:
+            lines = [line.replace(" vbn vbp ", " vbn_bias vbp_bias ").replace(" vctrl 0 ", " vctrl_force 0 ")
+                     for line in lines]
+            lines += ["vshift_n vbn vbn_bias dc 0", "vshift_p vbp vbp_bias dc 0",
+                      "vstep vctrl vctrl_force pulse(0 0 0 20p 20p 1 2)", "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f"]
         lines.append("xline vdd 0 ref_line t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line")
         lines.append("* t0 and t8 loaded as in the IP: a detector, two clock buffers and the wire")
         for tap, enable, wire in ((0, "0", "1f"), (8, "vdd", "4f")):
@@ -612,6 +756,41 @@ class Blocks:
                 estimate = delays[0] * (1 + 0.06 * band)
             delays[band], gaps[band] = self.line_sample(band, vfast, estimate, gap=True)
         return delays, gaps
+
+    def line_lag(self, band, vctrl, estimate, gain):
+        """Lags of the bias that band's line sees after a vctrl step at vctrl; estimate sets the
+        line runs' length and gain (s/V) is the table's slope there."""
+        self.load("lag", self.line_deck(vctrl, lag=True), levels=1)
+        for bit, level in enumerate(band_levels(band, self.vdd)):
+            self.alter(f"vb{bit}", level)
+        stop = LINE_FIRST_EDGE + 1.15 * estimate + LINE_MARGIN
+
+        def delay():
+            data = self.transient(stop, ["v(t0)", "v(t8)"])
+            return first_edge(data["time"], data["v(t0)"], data["v(t8)"], self.vdd)
+
+        base = delay()
+        per_volt = {}
+        for node in ("n", "p"):
+            self.alter(f"vshift_{node}", LAG_SHIFT)
+            per_volt[node] = (delay() - base) / LAG_SHIFT
+            self.alter(f"vshift_{node}", 0)
+
+        # the reference stays low, so the line rests from the operating point on
+        self.session.command("alter @vref[pwl] = [ 0 0 1 0 ]")
+        self.session.command(f"alter @vstep[pulse] = [ 0 {LAG_STEP:.6e} {LAG_START:.6e} 20p 20p 1 2 ]")
+        data = self.transient(LAG_STOP, ["v(vbn)", "v(vbp)"], step=LAG_MAX_STEP)
+        time, change = lag_response(data["time"], data["v(vbn)"], data["v(vbp)"], LAG_START, per_volt["n"],
+                                    per_volt["p"])
+        fast, slow, share, final = lag_fit(time, change)
+        static = gain * LAG_STEP
+        self.log.append(f"line lag of band {band} at vctrl {vctrl:.3f} V: {per_volt['n'] * 1e9:.3f} ps/mV of vbn,"
+                        f" {per_volt['p'] * 1e9:.3f} ps/mV of vbp; {fast * 1e9:.2f} ns, {share * 100:.1f}%"
+                        f" at {slow * 1e9:.1f} ns; {final * 1e12:.1f} ps for the {LAG_STEP * 1e3:g} mV step against"
+                        f" {static * 1e12:.1f} ps from the table")
+        if not abs(final - static) <= LAG_GAIN_TOLERANCE * abs(static):
+            raise BlockError(f"the lag step moves the line {final * 1e12:.1f} ps, the table {static * 1e12:.1f} ps")
+        return fast, slow, share
 
     # the IP at x4
 
@@ -757,13 +936,22 @@ class Blocks:
                         + " there (a fixed part of " + " and ".join(f"{value * 1e9:.2f}" for value in fixed)
                         + " ns)")
 
+        at = vfast if lock is None else round(lock, 3)
+        if (band, at) not in self.lags:
+            index = int(np.clip(np.searchsorted(points, at, side="right") - 1, 0, len(points) - 2))
+            below, above = points[index], points[index + 1]
+            gain = (column[above] - column[below]) / (above - below)
+            self.lags[band, at] = self.line_lag(band, at, self.estimate(column, at), gain)
+        line_lag, line_slow_lag, line_slow_share = self.lags[band, at]
+
         iup, idn = self.pump_currents(points)
         mismatch = np.max(np.abs(iup - idn) / (iup + idn) * 2)
         self.log.append(f"pump: up {iup[0] * 1e6:.2f} to {iup[-1] * 1e6:.2f} uA over the points, worst mismatch"
                         f" {mismatch * 100:.3f}%")
         gap_measured = np.array([each in self.fast_gaps for each in range(BANDS)])
         return dataclasses.replace(parameters, vctrl=points, delay=delay, measured=measured, high_gap=gaps_fast,
-                                   gap_measured=gap_measured, kept_band=band, check_band=other, iup=iup, idn=idn)
+                                   gap_measured=gap_measured, kept_band=band, check_band=other, iup=iup, idn=idn,
+                                   line_lag=line_lag, line_slow_lag=line_slow_lag, line_slow_share=line_slow_share)
 
     @staticmethod
     def estimate(column, point):

@@ -35,6 +35,9 @@ module guisca_model (
   // parameters from the file
   real vdd, vfast, cloop, overlap, window, ref_delay, div_delay;
   real detector, pulse, combiner, retime, pfd_release;
+  real line_lag = 0.0;
+  real line_slow_lag = 0.0;
+  real line_slow_share = 0.0;
   int  points;
   real vpoint[MAX_POINTS];
   real delay_table[BANDS * MAX_POINTS];
@@ -77,6 +80,7 @@ module guisca_model (
     int seen_vdd, seen_vfast, seen_points, seen_cloop, seen_overlap, seen_window;
     int seen_ref_delay, seen_div_delay, seen_detector, seen_pulse, seen_combiner, seen_retime;
     int seen_release;
+    int seen_line_lag, seen_slow_lag, seen_slow_share;
     int seen_end;
     bit seen_vpoint[MAX_POINTS];
     bit seen_delay[BANDS * MAX_POINTS];
@@ -94,6 +98,7 @@ module guisca_model (
     {seen_vdd, seen_vfast, seen_points, seen_cloop, seen_overlap, seen_window} = 0;
     {seen_ref_delay, seen_div_delay, seen_detector, seen_pulse, seen_combiner, seen_retime} = 0;
     seen_release = 0;
+    {seen_line_lag, seen_slow_lag, seen_slow_share} = 0;
     seen_end = 0;
     for (int i = 0; i < MAX_POINTS; i++) begin
       seen_vpoint[i] = 0;
@@ -124,6 +129,9 @@ module guisca_model (
       else if (key == "combiner") scalar(text, combiner, seen_combiner);
       else if (key == "retime") scalar(text, retime, seen_retime);
       else if (key == "release") scalar(text, pfd_release, seen_release);
+      else if (key == "line_lag") scalar(text, line_lag, seen_line_lag);
+      else if (key == "line_slow_lag") scalar(text, line_slow_lag, seen_slow_lag);
+      else if (key == "line_slow_share") scalar(text, line_slow_share, seen_slow_share);
       else if (key == "points") begin
         if ($sscanf(text, "%s %d %s", key, item, extra) != 2) garbled(text);
         if (seen_points != 0 || item < 3 || item > MAX_POINTS) garbled(text);
@@ -178,6 +186,9 @@ module guisca_model (
     if (seen_combiner == 0) $fatal(1, "guisca_model: %s has no combiner", params_path);
     if (seen_retime == 0) $fatal(1, "guisca_model: %s has no retime", params_path);
     if (seen_release == 0) $fatal(1, "guisca_model: %s has no release", params_path);
+    // without the three lag keys the stages see vctrl at once
+    if (seen_line_lag + seen_slow_lag + seen_slow_share != 0 && seen_line_lag + seen_slow_lag + seen_slow_share != 3)
+      $fatal(1, "guisca_model: %s needs line_lag, line_slow_lag and line_slow_share together", params_path);
     for (int i = 0; i < MAX_POINTS; i++) begin
       if ((i < points) != seen_vpoint[i])
         $fatal(1, "guisca_model: %s vctrl %0d missing or beyond points", params_path, i);
@@ -203,6 +214,8 @@ module guisca_model (
     if (overlap < 0 || ref_delay < 0 || div_delay < 0 || detector < 0 || combiner < 0 || retime < 0 ||
         pfd_release < 0)
       $fatal(1, "guisca_model: %s negative delay", params_path);
+    if (line_lag < 0 || line_slow_lag < line_lag || line_slow_share < 0 || line_slow_share > 1)
+      $fatal(1, "guisca_model: %s line lags out of order or slow share outside 0 to 1", params_path);
   endtask
 
   // tables
@@ -233,6 +246,33 @@ module guisca_model (
     int i = segment(v);
     return interpolate(idn[i], idn[i+1], i, v);
   endfunction
+
+  // line bias
+  // The stages see vctrl through the bias of their current sources, which follows it as two
+  // first-order lags in parallel. Each gap holds how far its lag stood from vctrl at gap_time.
+  // vctrl moves only in steps, so between them the gaps decay exactly.
+
+  real gap_fast = 0.0;
+  real gap_slow = 0.0;
+  real gap_time = 0.0;
+
+  function automatic real decayed(input real gap, input real tau, input real span);
+    return tau > 0 ? gap * $exp(-span / tau) : 0.0;
+  endfunction
+
+  function automatic real stage_bias();
+    real span = now() - gap_time;
+    return vctrl + (1 - line_slow_share) * decayed(gap_fast, line_lag, span)
+           + line_slow_share * decayed(gap_slow, line_slow_lag, span);
+  endfunction
+
+  task automatic move_vctrl(input real value);
+    real span = now() - gap_time;
+    gap_fast = decayed(gap_fast, line_lag, span) + vctrl - value;
+    gap_slow = decayed(gap_slow, line_slow_lag, span) + vctrl - value;
+    gap_time = now();
+    vctrl = value;
+  endtask
 
   // checks
 
@@ -287,7 +327,7 @@ module guisca_model (
   logic [3:0] band_used = 4'd8;
 
   function automatic real stage_delay(input logic rising);
-    real stage = delay_at(band_used, vctrl) / 8;
+    real stage = delay_at(band_used, stage_bias()) / 8;
     return rising ? stage : stage + high_gap[band_used] / 8;
   endfunction
 
@@ -353,10 +393,10 @@ module guisca_model (
       band_failures++;
       if (band_failures <= REPORTED) $error("guisca_model: band %b unknown at a t0 edge", band);
     end
-    if (hold === 1'b1) vctrl = vfast;
+    if (hold === 1'b1) move_vctrl(vfast);
     wave_t0[t0_count % WAVES] = now();
     wave_vctrl[t0_count % WAVES] = vctrl;
-    line_delay = delay_at(band_used, vctrl);
+    line_delay = delay_at(band_used, stage_bias());
     t0_count++;
     record();
   end
@@ -394,7 +434,7 @@ module guisca_model (
     hold_sync = 1'b1;
     up = 1'b0;
     dn = 1'b0;
-    vctrl = vfast;
+    move_vctrl(vfast);
   end
 
   always @(posedge t0)
@@ -410,13 +450,14 @@ module guisca_model (
     end
 
   always @(posedge (up & dn)) begin
-    real charge;
+    real charge, moved;
     #(overlap * PS);
     if (up && dn && !hold_sync) begin
       charge = up_current(vctrl) * (now() - up_start) - down_current(vctrl) * (now() - dn_start);
-      vctrl = vctrl + charge / cloop;
-      if (vctrl < 0.0) vctrl = 0.0;
-      if (vctrl > vdd) vctrl = vdd;
+      moved = vctrl + charge / cloop;
+      if (moved < 0.0) moved = 0.0;
+      if (moved > vdd) moved = vdd;
+      move_vctrl(moved);
     end
     up = 1'b0;
     dn = 1'b0;

@@ -81,6 +81,115 @@ class SecondEdge(unittest.TestCase):
             blocks.second_edge(time[cut], t0[cut], t8[cut], VDD, gap=True)
 
 
+class FirstEdge(unittest.TestCase):
+    def test_known_delay(self):
+        time = grid(12e-9)
+        t0 = clock(time, [0.1e-9, 5.1e-9], [2.6e-9, 7.6e-9])
+        t8 = clock(time, [0.1e-9 + 5.14e-9, 5.1e-9 + 5.04e-9], [2.6e-9 + 5.14e-9])
+        self.assertAlmostEqual(blocks.first_edge(time, t0, t8, VDD), 5.14e-9, delta=2e-12)
+
+    def test_edge_before_t0_ignored(self):
+        time = grid(8e-9)
+        t0 = clock(time, [1.0e-9], [])
+        t8 = clock(time, [0.3e-9, 5.7e-9], [0.6e-9])
+        self.assertAlmostEqual(blocks.first_edge(time, t0, t8, VDD), 4.7e-9, delta=2e-12)
+
+    def test_missing_edges(self):
+        time = grid(8e-9)
+        t0 = clock(time, [1.0e-9], [])
+        with self.assertRaises(blocks.BlockError):
+            blocks.first_edge(time, t0, np.zeros_like(time), VDD)
+        with self.assertRaises(blocks.BlockError):
+            blocks.first_edge(time, np.zeros_like(time), t0, VDD)
+
+
+def two_lags(time, fast, slow, share, final):
+    return final * (1 - (1 - share) * np.exp(-time / fast) - share * np.exp(-time / slow))
+
+
+def simulator_times(stop=198e-9):
+    """Dense just after the step and then 0.5 ns apart, as the quiet run's time points."""
+    return np.concatenate([np.linspace(0, 1e-9, 50, endpoint=False), np.arange(1e-9, stop, 0.5e-9)])
+
+
+class LagFit(unittest.TestCase):
+    def check(self, fast, slow, share, final):
+        time = simulator_times()
+        result = blocks.lag_fit(time, two_lags(time, fast, slow, share, final))
+        self.assertAlmostEqual(result[0], fast, delta=0.02 * fast)
+        self.assertAlmostEqual(result[1], slow, delta=0.02 * slow)
+        self.assertAlmostEqual(result[2], share, delta=0.005)
+        self.assertAlmostEqual(result[3], final, delta=0.005 * abs(final))
+
+    def test_known_lags(self):
+        self.check(3.8e-9, 60e-9, 0.12, -40e-12)
+
+    def test_slow_part_larger(self):
+        # a swap of the parts or of the share shows here
+        self.check(10e-9, 30e-9, 0.8, 20e-12)
+        self.check(1e-9, 100e-9, 0.3, 1e-12)
+
+    def test_single_lag(self):
+        time = simulator_times()
+        change = two_lags(time, 5e-9, 5e-9, 0.0, 30e-12)
+        fast, slow, share, final = blocks.lag_fit(time, change)
+        np.testing.assert_allclose(two_lags(time, fast, slow, share, final), change, atol=0.003 * 30e-12)
+
+    def test_overshoot_is_not_two_lags(self):
+        time = simulator_times()
+        with self.assertRaises(blocks.BlockError):
+            blocks.lag_fit(time, 1 - 1.5 * np.exp(-time / 4e-9) + 0.5 * np.exp(-time / 40e-9))
+
+    def test_lags_beyond_the_grids(self):
+        time = simulator_times()
+        with self.assertRaises(blocks.BlockError):
+            blocks.lag_fit(time, two_lags(time, 0.05e-9, 60e-9, 0.1, 1.0))
+        with self.assertRaises(blocks.BlockError):
+            blocks.lag_fit(time, two_lags(time, 3e-9, 10e-6, 0.95, 1.0))
+
+    def test_garbled(self):
+        time = simulator_times()
+        change = two_lags(time, 3.8e-9, 60e-9, 0.12, 1.0)
+        for bad_time, bad_change in ((time[:10], change[:10]), (time, change[:-1]), (time[::-1], change),
+                                     (time - 1e-9, change), (time, np.where(time > 5e-9, np.nan, change)),
+                                     (time, np.zeros_like(change)), (np.linspace(0, 1e-9, 40), change[:40])):
+            with self.assertRaises(blocks.BlockError):
+                blocks.lag_fit(bad_time, bad_change)
+
+
+class LagResponse(unittest.TestCase):
+    def test_known_answer(self):
+        time = np.linspace(0, 10e-9, 101)
+        vbn = np.where(time > 2e-9, 0.890 + 2e-3, 0.890)
+        vbp = np.where(time > 2e-9, 0.789 - 4e-3, 0.789)
+        after, change = blocks.lag_response(time, vbn, vbp, 2e-9, -8.6e-9, 5.7e-9)
+        self.assertAlmostEqual(after[0], 0.1e-9, delta=1e-15)
+        np.testing.assert_allclose(change, -8.6e-9 * 2e-3 - 5.7e-9 * 4e-3, rtol=1e-9)
+        # swapped sensitivities give another answer
+        _, swapped = blocks.lag_response(time, vbn, vbp, 2e-9, 5.7e-9, -8.6e-9)
+        self.assertGreater(abs(swapped[-1] - change[-1]), 10e-12)
+
+    def test_garbled(self):
+        time = np.linspace(0, 10e-9, 101)
+        level = np.full_like(time, 0.8)
+        for args in ((time, level[:-1], level, 2e-9), (time, level, level, 12e-9), (time, level, level, -1e-9),
+                     (time[::-1], level, level, 2e-9), (time, np.where(time > 5e-9, np.nan, level), level, 2e-9)):
+            with self.assertRaises(blocks.BlockError):
+                blocks.lag_response(*args, -8.6e-9, 5.7e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.lag_response(time, level, level, 2e-9, float("nan"), 5.7e-9)
+
+    def test_recorded_tt_run(self):
+        # the edges of the running line after a -5 mV step, simulated with a 5 ps step limit,
+        # fit 3.76 ns, 12.5% at 62 ns
+        time, vbn, vbp = np.loadtxt(CASES / "lag_bias_tt.txt", unpack=True)
+        fast, slow, share, final = blocks.lag_fit(*blocks.lag_response(time, vbn, vbp, 2e-9, -8.591e-9, 5.741e-9))
+        self.assertAlmostEqual(fast, 3.76e-9, delta=0.1 * 3.76e-9)
+        self.assertAlmostEqual(slow, 62e-9, delta=0.15 * 62e-9)
+        self.assertAlmostEqual(share, 0.125, delta=0.02)
+        self.assertAlmostEqual(final, -39.5e-12, delta=2e-12)
+
+
 class BandSums(unittest.TestCase):
     def test_sums(self):
         measured = {0: 3.0, 1: 3.2, 2: 3.4, 4: 3.8, 8: 4.6}
@@ -241,6 +350,11 @@ def parameters(points=None):
         retime=430e-12, release=410e-12)
 
 
+def with_lag(item, fast=3.8e-9, slow=61e-9, share=0.115):
+    item.line_lag, item.line_slow_lag, item.line_slow_share = fast, slow, share
+    return item
+
+
 def read_keys(text):
     keys = {}
     for line in text.splitlines():
@@ -274,6 +388,21 @@ class ParameterFile(unittest.TestCase):
         text = "\n".join(parameters().lines())
         self.assertIn("cloop 3.500000e-12", text)
         self.assertIn("delay 10 0 ", text)
+
+    def test_line_lag_keys(self):
+        keys = read_keys("\n".join(parameters().lines()))
+        self.assertNotIn("line_lag", keys)
+        lines = with_lag(parameters()).lines()
+        self.assertEqual(lines[-4:], ["line_lag 3.800000e-09", "line_slow_lag 6.100000e-08",
+                                      "line_slow_share 0.115000", "end"])
+        with tempfile.TemporaryDirectory() as folder:
+            with_lag(parameters()).write(pathlib.Path(folder) / "params.txt")
+
+    def test_bad_line_lag(self):
+        for fast, slow, share in ((3.8e-9, None, 0.1), (3.8e-9, 61e-9, float("nan")), (0.0, 61e-9, 0.1),
+                                  (61e-9, 3.8e-9, 0.1), (3.8e-9, 61e-9, 1.2), (3.8e-9, 61e-9, -0.1)):
+            with self.assertRaises(blocks.BlockError):
+                with_lag(parameters(), fast, slow, share).check()
 
     def test_table_lookups(self):
         item = parameters()

@@ -109,6 +109,16 @@ def entry(lines, prefix):
     return float(next(line.split()[-1] for line in lines if line.startswith(prefix + " ")))
 
 
+def lagged(lines, fast, slow, share):
+    return lines[:-1] + [f"line_lag {fast:.6e}", f"line_slow_lag {slow:.6e}", f"line_slow_share {share:.6f}", "end"]
+
+
+def table(lines, band):
+    points = int(value(lines, "points"))
+    return ([entry(lines, f"vctrl {index}") for index in range(points)],
+            [entry(lines, f"delay {band} {index}") for index in range(points)])
+
+
 class ModelRuns(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -161,6 +171,28 @@ class ModelRuns(unittest.TestCase):
         self.assertAlmostEqual(result.vctrl[1], start, delta=1e-9)
         self.assertAlmostEqual(result.vctrl[2], expected, delta=1e-6)
 
+    def test_line_lag(self):
+        # the first correction lands while cycle 1's edge is in the line; its later stages see
+        # vctrl through the two lags
+        lines = self.pumps(60e-6, 40e-6)
+        fast, slow, share = 2e-9, 20e-9, 0.25
+        plain = modelsim.decay(self.params(lines, "no_lag"), 10, 0.69, 5e-9, 3, simulator=self.simulator)
+        result = modelsim.decay(self.params(lagged(lines, fast, slow, share), "lag"), 10, 0.69, 5e-9, 3,
+                                simulator=self.simulator)
+        self.assertGreater(result.error[0], 50e-12)
+        self.assertAlmostEqual(result.delay[0], plain.delay[0], delta=1e-15)
+        moved = result.t0[0] + result.delay[0] + value(lines, "overlap")
+        start, end = result.vctrl[1], result.vctrl[2]
+        points, delays = table(lines, 10)
+        time = result.t0[1]
+        for _ in range(8):
+            since = time - moved
+            bias = start if since < 0 else end + (start - end) * (
+                (1 - share) * np.exp(-since / fast) + share * np.exp(-since / slow))
+            time += np.interp(bias, points, delays) / 8
+        self.assertAlmostEqual(result.delay[1], time - result.t0[1], delta=50e-15)
+        self.assertGreater(result.delay[1] - plain.delay[1], 2e-12)
+
     def test_early_line_is_slowed(self):
         path = self.params(self.pumps(50e-6, 50e-6), "early")
         result = modelsim.decay(path, 10, 0.75, 5e-9, 40, simulator=self.simulator)
@@ -211,6 +243,17 @@ class ModelRuns(unittest.TestCase):
         self.fails([line.replace("2.6e-12", "two") for line in lines], "word")
         self.fails([line.replace("vctrl 3 0.80", "vctrl 3 0.60") for line in lines], "not_ascending")
         self.fails(lines + ["vdd 1.8"], "after_end")
+
+    def test_garbled_line_lag(self):
+        lines = tt_lines()
+        self.fails(lines[:-1] + ["line_lag 3e-9", "end"], "lag_alone")
+        self.fails(lagged(lines, 3e-9, 60e-9, 0.1)[:-2] + ["end"], "no_share")
+        self.fails(lagged(lines, 60e-9, 3e-9, 0.1), "slow_shorter")
+        self.fails(lagged(lines, -3e-9, 60e-9, 0.1), "negative_lag")
+        self.fails(lagged(lines, 3e-9, 60e-9, 1.5), "share_above_one")
+        self.fails(lagged(lines, 3e-9, 60e-9, 0.1)[:-1] + ["line_lag 3e-9", "end"], "repeated_lag")
+        self.fails([line.replace("line_slow_share 0.1", "line_slow_share 10%")
+                    for line in lagged(lines, 3e-9, 60e-9, 0.1)], "lag_unit")
 
     def test_vctrl_outside_table(self):
         self.fails(tt_lines(), "outside", vctrl_start=1.9)
