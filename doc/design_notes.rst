@@ -144,3 +144,35 @@ schematic with estimated wire loads.
        run counted 7 failures from them.
      - The bench and the model scenarios wait three clk_logic edges after
        reset before the first write.
+   * - model
+     - The line lags vctrl. The stages follow vctrl through line_bias: vbp
+       in about 3 ns, vbn (mirrored from vbp) in about 4.6 ns, and a slow
+       part of about 11.5% in about 60 ns, because vbp kicks the floor
+       devices' gate node vfast through their gate-drain capacitance and
+       the replica amplifier restores vfast slowly. The model's stages had
+       followed vctrl at once, and the loop bench at tt gave an agreement
+       of 55.8% (model 33.7 and 43.0 ns against 26.8 and 27.6 ns on
+       transistors, loop capacitor 2.6 pF).
+     - blocks.py measures the lag (a 5 mV vctrl step, the bias nodes with
+       the line at rest, weighted by the line's delay per volt of vbn and
+       vbp) and the model's stages see vctrl through it. Against the same
+       transistor record the agreement became 27.8%. Not met yet.
+   * - blocks.py
+     - Edge-to-edge delay differences carried 1 to 10 ps of integration
+       error at reltol 1e-3 and a 25 ps step, on a 40 to 150 ps response,
+       and the absolute line delay read 5053 ps against 5031 ps with
+       reltol 1e-4 or a 5 ps step (band 10, 0.736 V, tt).
+     - The lag is read from the bias nodes with the line at rest, which
+       simulates smoothly, and weighted by the line's measured delay per
+       volt. An edge-by-edge run with a 5 ps step agrees (3.76 ns, 12.5%
+       at 62 ns).
+   * - charge_pump
+     - Not fixed. Driven with the transistor loop's own up and dn pattern
+       at tt, the pump's dummy node rises 48 mV above vctrl during the
+       start decay, charged by the complementary current, and about 4% of
+       its swing reaches vctrl through the op-amp's input pairs. Each
+       pulse's charge departs from I·Δt by +0.7 mV early and −0.36 mV
+       later. This is the largest remaining difference between the model
+       and the transistors on the start decay.
+     - The replica must follow vctrl more closely, or the model must take
+       the coupling as a measured pump parameter.
