@@ -109,7 +109,8 @@ save v(vdd) v(vfast) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) i(vli
 let period = 5e-9
 let window = 150e-12
 let late_limit = period + 100e-12
-let loop_cap = 2.6e-12
+* 2 pf mim and about 0.9 pf of converter gates and pump at tt
+let loop_cap = 2.9e-12
 let vdd_v = 0
 let half = 0
 let vfast_v = 0

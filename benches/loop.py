@@ -21,9 +21,9 @@ LOAD = "200f"
 LOCK_WINDOW = 50e-12
 SHORT = 300e-12
 PERIOD_STEP = 50e-12
-SETTLE_CYCLES = 20
+SETTLE_CYCLES = 25
 HELD_CYCLES = 20
-AFTER_STEP_CYCLES = 8
+AFTER_STEP_CYCLES = 6
 STEP_AT = SETTLE_CYCLES + HELD_CYCLES + 1
 # The sampler registers a decision on the t0 edge after the one it judges, and the first
 # edge through the line starts from rest, so the decision on the second edge is read,

@@ -1,10 +1,10 @@
 .subckt loop_filter vdd vss vctrl hold vfast
 
-* loop capacitor, four 0.65 pf units
-xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.85 l=17.85 $ 0.65 pf, 2.6 pf in all for a = 0.19
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.85 l=17.85 $ 0.65 pf, 2.6 pf in all for a = 0.19
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.85 l=17.85 $ 0.65 pf, 2.6 pf in all for a = 0.19
-xc4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.85 l=17.85 $ 0.65 pf, 2.6 pf in all for a = 0.19
+* loop capacitor, four 0.5 pF units
+xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ one of four 0.5 pf units
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ one of four 0.5 pf units
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ one of four 0.5 pf units
+xc4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ one of four 0.5 pf units
 
 * hold switch
 xn1 hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold_b inverter, minimum n

@@ -88,14 +88,24 @@ bench that will cover it.
      - breaks cal_fail
      - A fifth decision at band 0, no failure judged at band 15, and a 2 µs
        TRACK time-out into cal_fail or one restart.
-     - Logic bench cases: not yet covered (logic).
+     - Logic bench (model around guisca_ctrl, ``signoff sim`` run, all
+       cases pass): calibration_fail_350mhz ends in cal_fail at band 0 after
+       the fifth decision, track_timeout and track_timeout_relock end in
+       FAIL after one and two 2 µs TRACK entries, and two_period_alias_346mhz
+       ends in cal_fail. The fault logic_ignores_long (the search ignores
+       long) fails two of its cases. The 190 MHz case at the fast corner is
+       not run; the logic bench uses one parameter set typed for it.
    * - 7
      - Runts on clk_out during search and relock in ×2 and ×4, from pulses of
        adjacent cycles merging in the TPL.
      - risks the function
      - The ×1 pattern (taps 4 and 8) outside LOCKED; CTRL.ratio applied on
        entry to LOCKED.
-     - Model assertion and logic bench: not yet covered.
+     - The model counts a failure whenever en is not the ×1 pattern while
+       locked is low, and whenever two enabled tap edges fall within two
+       pulse widths. Every case of the logic bench runs with these checks
+       (``signoff sim`` run, no failure), and ratio_change_locked checks the
+       new pattern after each write.
    * - 8
      - A fast reference aliases in the level sampler: the loop settles at two
        periods and reports lock.
@@ -104,8 +114,12 @@ bench that will cover it.
        over 8/7 of a period; long counts as late and as out of window.
      - Sampler bench: long rises above 1.18, 1.19 and 1.17 periods at tt,
        ss_hot and ff_cold and stays up to 2.3 periods (``signoff sim``
-       runs). Logic bench case at 1.5 times the reference: not yet covered
-       (logic).
+       runs). Logic bench: at 300 MHz with the logic bench's parameter set,
+       band 0 at vfast is 0.96 periods, so the loop rightly locks at one
+       period in band 1, and reference_1p5_no_two_period_lock checks that
+       no lock is declared away from one period; two_period_alias_346mhz,
+       where band 13 sits 50 ps over two periods and bands 8 and 12 alias to
+       early, ends in cal_fail without lock.
    * - 9
      - The band search reads tap 8's level at t0 + W. A restoring inverter
        off mid-rail shortens the high time at every stage, so at the fast
@@ -120,8 +134,9 @@ bench that will cover it.
      - Line bench: t8_high_margin_search_ns, the worst band that the search
        visits, as the project's row band8_sampler_margin at tt, ss_hot,
        ff_cold, sf and fs (0.33 ns at ff_cold, 1.8 ns or more elsewhere,
-       CI sign-off run). The model's sampler: not yet
-       covered (model).
+       CI sign-off run). The model's sampler reads levels as phase_sampler
+       does, with tap 8's high time from the measured high_gap of each band
+       (doc/model.rst).
    * - 10
      - The edge combiner is drawn, but no planned bench puts its extracted
        netlist back into the duty and loop benches.
@@ -135,7 +150,13 @@ bench that will cover it.
      - hides a gain error
      - The agreement comparison steps vctrl by 50 ps or more of line delay in
        both the model and the circuit, and fits the decay of t8 minus t0.
-     - Not yet covered (model).
+     - The loop bench fits the decay of t8 minus t0 from the start 300 ps
+       short and after a 50 ps step of the reference period, on transistors
+       and in the model started from the same band, vctrl and reference, and
+       prints the worse difference as agreement_pct. The two decays excite
+       the loop, so a gain off by two moves them. Not met yet: 28.5% at tt
+       (``signoff sim`` run, loop capacitor 1.8 pF); the remaining gap is
+       the pump's dummy node (design notes).
    * - 12
      - The TPL has no reset, and a simulation starts in one of its two
        states, so a duty figure can hold for only half the power-ups.
