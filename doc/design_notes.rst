@@ -176,3 +176,30 @@ schematic with estimated wire loads.
        and the transistors on the start decay.
      - The replica must follow vctrl more closely, or the model must take
        the coupling as a measured pump parameter.
+   * - loop_filter
+     - The design review's 2.6 pF loop capacitor (attempt 1 on the
+       bandwidth row) left the model at 4.21, 1.83 and 5.41 MHz at tt,
+       ss_hot and ff_cold, and the closed loop at ss_hot did not settle
+       into the window within 20 cycles. vctrl carries about 0.9 pF of
+       converter gates and pump besides the capacitor, and 2 to 3 ns of the
+       line delay at ss_hot does not scale with the line current (the
+       restoring inverters and buffers of the stages), so I·K spreads 2
+       times from ss_hot to ff_cold, against the 1.84 of R·C that the
+       plan assumed.
+     - Attempt 2, 1.8 pF: the model gave 2.85 MHz at ss_hot, and the
+       closed loop at tt settled at 31.2 ps static phase and at ss_hot did
+       not lock within 20 cycles. The capacitor went back to 2 pF (model
+       6.34, 2.66 and 8.39 MHz) with 25 settling cycles. Attempt 3 puts
+       1 pF of MIM beside the 0.9 pF of gates, which the model's own
+       figures put at about 4, 8.5 and 11 MHz.
+   * - loop_filter
+     - Attempt 3, 1 pF: the model gave 11.05, 4.23 and 14.95 MHz at tt,
+       ss_hot and ff_cold (``signoff sim`` model runs). Its decay from 300
+       ps short is faster than the small-signal correction a = I·K/C
+       suggests (0.23 at tt, 8.5 MHz), because the lagging line lets vctrl
+       run ahead. The spread over corners is 3.5 times against the 3 times
+       that 4 to 12 MHz allows.
+     - The capacitor is back at 2 pF, where lock and static phase hold at
+       every corner. The row stays open: the fixed part of the stage delay
+       (restoring inverter and buffer in each half) must shrink at ss_hot
+       before a capacitor value can fit all three corners.

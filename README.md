@@ -68,14 +68,17 @@ The line current is a floor I0 plus (vctrl − Vgs)/R from a converter degenerat
 | Command | What it does |
 |---|---|
 | `python3 -m pip install -r requirements.txt` | installs NumPy and Matplotlib for the benches and the plot |
-| `make test` | runs the tests of the measurement code |
+| `make test` | Verilator lint and Yosys synthesis of guisca_ctrl, the Icarus reset test, and the tests of the measurement code |
 | `make loop-tt` | runs the closed loop on transistors at the typical corner and writes doc/lock_tt.png |
+| `make crossings` | block benches at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI |
 | `signoff run signoff/guisca.toml` | the whole sign-off |
 | `.ci/run` | CI: tools, tests, sign-off of every configuration, then the pending list |
 
 ## Loop bench
 
-The loop bench (benches/loop.py) simulates the whole of guisca_analog at one corner in one ngspice thread. It first runs the IP with vctrl forced from the bench, to pick the band that the search would choose (halving the code as the logic does, and keeping the largest band whose sampler decision at vfast is neither late nor long) and to find by secant steps the vctrl that makes the line 300 ps short in that band. The closed loop then starts from that vctrl with hold low, the ×4 enables and the PFD's hold flop set, as just after hold falls. The reference comes through 100 Ω with 70 ps edges, and clk_out drives 200 fF. After 25 reference cycles of settling the bench holds 20 cycles, then steps the reference phase by 50 ps and runs 4 more cycles.
+The loop bench (benches/loop.py) simulates the whole of guisca_analog at one corner in one ngspice thread. It first runs the IP with vctrl forced from the bench, to pick the band that the search would choose (halving the code as the logic does, and keeping the largest band whose sampler decision at vfast is neither late nor long) and to find by secant steps the vctrl that makes the line 300 ps short in that band. The closed loop then starts from that vctrl with hold low, the ×4 enables and the PFD's hold flop set, as just after hold falls. The reference comes through 100 Ω with 70 ps edges, and clk_out drives 200 fF. After 25 reference cycles of settling the bench holds 20 cycles, then shortens the reference period by 50 ps (200 to 202 MHz) and runs 6 more cycles.
+
+While the transistors run, the bench measures the model's parameters at the same corner (benches/blocks.py) and runs the model from the same band, vctrl and reference.
 
 | Figure | Definition |
 |---|---|
@@ -83,25 +86,24 @@ The loop bench (benches/loop.py) simulates the whole of guisca_analog at one cor
 | static_phase_ps | magnitude of the mean of t8 minus t0 over the held cycles |
 | power_mw | mean power from the IP's own supply over the held cycles |
 | dj_pp_ps | spread of clk_out's periods over the held cycles |
+| agreement_pct | the time constants of the decay of t8 minus t0, from the start and after the period step, each less the mean of the held cycles and fitted over the cycles above 5 ps, in the model against the transistors; the worse difference in percent of the transistors' |
 
 The transient uses trap integration with a 12.5 ps maximum step, 100 steps an output cycle. Over the first two cycles this step puts t8 about 5 ps later than a 3.125 ps step does, so the phase figures carry about 5 ps of integration error.
 
-CPU time of the loop bench in the same sign-off run, one ngspice thread per corner, beside the other benches of the run (8 cores):
+## Logic and model
 
-| Corner | Band | vctrl preset | First two errors | CPU time |
-|---|---|---|---|---|
-| tt | 10 | 0.784 V | −208, −303 ps | 20.8 min |
-| ss_hot | 2 | 0.727 V | −312, −310 ps | 19.9 min |
-| ff_cold | 15 | 0.687 V | −355, −297 ps | 24.6 min |
-
-The first edge through a line that starts from rest is slow at tt by about 100 ps, so the second error there is the one that shows the 300 ps preset. The whole sign-off run took 25 minutes on 8 cores.
+guisca_ctrl (rtl/guisca_ctrl.sv) holds the reset synchroniser, the sequencer, the band search, lock detection and the register block. Its ports, registers and timing are in doc/registers.rst. The model of the analog blocks (model/guisca_model.sv) and its parameters are in doc/model.rst. The logic bench (benches/logic.py) closes guisca_ctrl's loops around the model with one parameter set typed for it (tests/cases/model_params_tt.txt) and runs the Icarus reset test; the model bench (benches/model.py) measures the parameters at each corner and runs the model for bandwidth, lock time, ratio settling and the random-jitter estimate (benches/jitter.py).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, on the kit's devices, with junction areas and estimated wire loads; delay_line.sp and guisca_analog.sp are the levels above the cells |
-| benches/ | ngspice decks of the block benches, the loop bench with its measurement code, and the lock plot |
-| tests/ | tests of the measurement code; tests/cases/ holds the inputs written here |
+| benches/ | ngspice decks of the block benches, the loop, model and logic benches with their measurement code, and the lock plot |
+| rtl/ | guisca_ctrl |
+| tb/ | the Icarus reset test and the testbench that runs the model around guisca_ctrl |
+| model/ | real-number model of the analog blocks |
+| sweeps/ | the crossings configuration, run by make crossings outside CI |
+| tests/ | tests of the measurement code; tests/cases/ holds the inputs written here, tests/faults/ the planted faults |
 | signoff/ | guisca.toml, the locked limits and the pending list |
-| doc/ | design review, design notes and the lock plot |
+| doc/ | registers, model, design review, design notes and the lock plot |
