@@ -164,7 +164,10 @@ bench that will cover it.
      - Duty runs from both TPL states and reports the worse.
      - Combiner bench: duty_pct, the worse of duty_pct_state0 and
        duty_pct_state1, as the project's row combiner_duty_tpl_states at
-       tt, ss_hot, ff_cold, sf and fs (48.6% to 51.5%, CI sign-off run). Duty bench: not yet covered (duty).
+       tt, ss_hot, ff_cold, sf and fs (48.6% to 51.5%, CI sign-off run). Duty
+       bench: runs from both states and prints the worse, as duty_800_corners
+       at five corners and duty_800 over 10 samples at tt (figures in the
+       README).
    * - 13
      - Random mismatch between the pump and its replica is neither budgeted
        nor simulated, and 3% of it gives 24 ps of static phase error.
@@ -204,10 +207,14 @@ bench that will cover it.
        0.34 at ff_cold: 13.3 MHz against 12 MHz.
      - breaks bandwidth at ff_cold
      - C = 2.6 pF or N = 2.6 for a = 0.19.
-     - Line bench: correction_per_cycle 0.21 at tt and ss_hot and 0.51 at
-       ff_cold, where band 15 locks well below vfast. The loop capacitor
-       is 2 pF. Bandwidth row: not yet covered (model); the ff_cold figure
-       points to a miss there.
+     - Model bench bw_mhz at tt, ss_hot and ff_cold for four capacitors
+       (``signoff sim`` runs): 2.6 pF 4.21, 1.83 and 5.41 MHz; 1.8 pF
+       2.85 MHz at ss_hot; 2 pF 6.34, 2.66 and 8.39 MHz; 1 pF 11.05, 4.23
+       and 14.95 MHz. The plan's a = T/(N·R·C) does not hold: vctrl carries
+       about 0.9 pF of converter gates and pump besides the capacitor, and
+       2 to 3 ns of the line delay at ss_hot comes from the stages' fixed
+       inverters, so I·K spreads twice as far as R·C. The capacitor stays
+       at 2 pF and the row is open (design notes).
    * - 17
      - The combiner's own row allowed four times its share of the duty
        budget.
