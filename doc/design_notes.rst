@@ -203,3 +203,43 @@ schematic with estimated wire loads.
        every corner. The row stays open: the fixed part of the stage delay
        (restoring inverter and buffer in each half) must shrink at ss_hot
        before a capacitor value can fit all three corners.
+   * - line bench
+     - The line gain was the slope between the last two secant points, 1.4
+       mV apart, with 5 to 10 ps of time-step error in each delay, so
+       ff_cold read 16.9 ns/V where runs with a 5 ps step give 9.35 ns/V.
+       Its stand-in pump diodes held icp_p at 0.19 V instead of 1.06 V and
+       read the pump current 9 to 10% low, and the loop capacitance was
+       typed.
+     - On the branch stage-switches (not landed): the gain from two runs
+       20 mV either side of the lock point at a 10 ps step, copies of the
+       pump's own diodes, and an AC measurement of the capacitance on
+       vctrl at the lock point.
+   * - delay_stage
+     - At ss_hot the narrow nmos switches (four 0.42/0.3 fingers) charge
+       the idle sink's drain slowly, so at the threshold crossing that node
+       sits at 0.28 to 0.34 V and the sink never saturates. The ramp current
+       rose 8% for 19% more mirror current, and 2.5 ns of the 5 ns line
+       delay did not follow the current (1.8 ns at tt, 1.3 ns at ff_cold).
+       This is the cause of the bandwidth spread above.
+     - On the branch stage-switches (not landed): nmos switches 3.36/0.15
+       and pmos switches 6 µm at 0.35 µm, the bias branches' switch copies
+       to match, and 1.18 pF of loop capacitor. The fixed part is then 1.12,
+       1.15 and 1.06 ns, the line bench's correction per cycle 0.244, 0.136
+       and 0.275 at tt, ss_hot and ff_cold, every band row still met at
+       five corners. The model bench gives 5.61 MHz at ss_hot but 14.81 MHz
+       at ff_cold, where its decay from 300 ps short runs faster than the
+       small-signal a = 0.295 suggests (10.9 MHz). The loop, duty and
+       combiner benches have not run on it.
+   * - delay_line, edge_combiner
+     - Under mismatch (duty bench, 10 samples at tt, private run) the tap
+       intervals spread 9.6 ps σ, 7.6 ps of it from the tap buffers' first
+       inverter: the kit scales an nfet_01v8's threshold mismatch up at
+       small sizes, so a 0.42/0.15 device has about 55 mV σ, not the 13 mV
+       of the area law. The TPL and clock_buffer rise and fall skew was
+       6.4 ps σ and each tap's detector and combiner path 3.6 ps σ.
+     - Not landed: tap buffers at 1/0.3 and 3/0.3, and twice the widths on
+       the combiner's leading-edge path, the TPL, the clock buffer's first
+       two stages and the detector with its pulse chain, gave 1.6, 1.9 and
+       1.7 ps σ and a 3σ duty band of 46.95 to 55.47%. The signed worst
+       cycle falls on either side of 50% from sample to sample, which
+       widens the band further.

@@ -15,36 +15,49 @@ bias (beta multiplier) ─► cp_opamp (pump replica and dummy buffers)
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the last CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/guisca.toml`, SIGNOFF OPEN). Rows not met yet are on signoff/pending with their reasons.
+Every figure below comes from the last CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit 764f256 with an empty HOME, `signoff run signoff/guisca.toml`, SIGNOFF OPEN). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads; "model" figures come from the model fed by block simulations on the schematic at the same corner. No layout is extracted yet. Rows not met are on signoff/pending with their reasons.
 
-| Row | Limit | tt | ss_hot | ff_cold | State |
-|---|---|---|---|---|---|
-| band_low, line delay of band 0 at vfast | at most 4.55 ns | 3.23 ns | 4.40 ns | 2.33 ns | met |
-| band_high, line delay of band 15 at vlo | at least 5.56 ns | 8.98 ns | 12.78 ns | 5.98 ns | met |
-| band_overlap, adjacent bands | at least 1 ps | 934 ps | 1000 ps | 734 ps | met |
-| lock_tt, closed loop on transistors | locked | 1 | | | met |
-| lock, closed loop on transistors | locked | 1 | 1 | 1 | met |
-| static_phase | at most 30 ps | 28.5 ps | 12.3 ps | 19.6 ps | met, see below |
-| power, analog blocks at 800 MHz into 200 fF | at most 8 mW | 5.15 mW | | | met |
-| deterministic_jitter, stretch | at most 40 ps | 42.2 ps | 46.7 ps | 32.4 ps | printed, gates nothing |
-| bandwidth, lock_time, ratio_settle, random_jitter | | | | | pending, model not built |
-| duty_800, duty_800_corners | | | | | pending, duty bench not built |
-| static_phase_mismatch | | | | | pending, offset bench not built |
-| model_agreement | | | | | pending, model not built |
-| logic and flow rows, total_power_mw | | | | | pending, logic not built |
+| Row | Limit | Source | tt | ss_hot | ff_cold | State |
+|---|---|---|---|---|---|---|
+| band_low | at most 4.55 ns | schematic | 3.23 ns | 4.40 ns | 2.33 ns | met |
+| band_high | at least 5.56 ns | schematic | 8.98 ns | 12.78 ns | 5.98 ns | met |
+| band_overlap | at least 1 ps | schematic | 934 ps | 1000 ps | 734 ps | met |
+| bandwidth | 4 to 12 MHz | model | 6.34 MHz | 2.66 MHz | 8.39 MHz | missed at ss_hot, pending |
+| lock_time | at most 4 µs | model | 1.05 µs | 1.04 µs | 1.10 µs | met |
+| ratio_settle | at most 2 cycles | model | 1.62 | 1.67 | 1.59 | met |
+| random_jitter (estimate) | at most 10 ps | model | 2.16 ps | 2.27 ps | 2.79 ps | met |
+| lock_tt, lock | locked | schematic | 1 | 1 | 1 | met |
+| static_phase | at most 30 ps | schematic | 28.5 ps | 12.3 ps | 19.6 ps | met |
+| static_phase_mismatch | at most 30 ps | | | | | pending, offset bench not built |
+| power | at most 8 mW | schematic | 5.15 mW | | | met |
+| model_agreement | at most 20% | model and schematic | 19.1% | 50.1% | 23.1% | missed at ss_hot and ff_cold, pending |
+| deterministic_jitter, stretch | at most 40 ps | schematic | 42.2 ps | 46.7 ps | 32.4 ps | printed, gates nothing |
+| logic_failures, logic_cases | 0, at least 7 | model around guisca_ctrl | 0, 14 | | | met |
+| flow rows, total_power_mw | | | | | | pending, flow not built |
 
-The project's own rows run at all five corners:
+The duty rows and the project's own rows run at five corners:
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
+| duty_800_corners, worst 800 MHz cycle, line 30 ps long, worse TPL state | 46% to 54% | 51.6% | 51.7% | 48.4% | 48.4% | 51.9% |
+| duty_800, the same over 10 mismatch samples at tt, 3σ about the mean | 46% to 54% | 46.3% to 57.1% (missed, pending) | | | | |
 | band8_sampler_margin, tap 8's high time left at t0 + 150 ps, worst band the search visits, 45% reference | at least 0 ns | 1.83 ns | 2.05 ns | 0.33 ns | 1.87 ns | 1.81 ns |
 | combiner_duty_tpl_states, worst 800 MHz cycle from both TPL states, taps 30 ps long | 46% to 54% | 51.3% | 51.3% | 51.3% | 48.6% | 51.5% |
+| tap_high_gap, largest gap between a tap's high time and t0's, every band at vfast | at most 250 ps | 44.7 ps | 64.3 ps | 29.9 ps | 44.2 ps | 37.2 ps |
 
-The static phase figure at tt is close to its limit. The loop settles with t8 about 26 ps late at tt, because the pump's switching transients put more charge down than up in each reset overlap (see the design notes in doc/). At ss_hot the loop is still settling during the held cycles: it starts 300 ps short, above vfast, where the line gain is 3.7 ns/V against about 10 ns/V at the lock point, and t8 moves from 28 ps early to 34 ps late over the 20 held cycles, so 12.3 ps is the mean of a settling error, not a settled one.
+The static phase figure at tt is close to its limit. The loop settles with t8 about 26 ps late at tt, because the pump's switching transients put more charge down than up in each reset overlap (see the design notes). The bandwidth is missed at ss_hot because part of the stage delay does not follow the line current there; a fix of the stage's switches is on the branch stage-switches and has not run through the loop yet (design notes).
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The plot is the tt run above: t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl. The reference phase steps by 50 ps at 233 ns.
+The plot is the tt run above (benches/plot_lock.py on its lock_trace.txt; make loop-tt makes the same plot from a fresh run): t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl. The reference period shortens by 50 ps after the 20 held cycles.
+
+CPU time of the command benches in the same run, beside the other benches on 8 cores (the whole sign-off took 41.5 minutes, against the architecture's 30):
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, closed loop and the model's decay beside it | 25.4 min | 23.8 min | 29.2 min |
+| model, block simulations (within it) | 6.1 min (4.4) | 6.0 min (4.4) | 8.1 min (6.3) |
+| logic, no corner | 5 s | | |
 
 ## Operation
 
