@@ -93,12 +93,6 @@ class BlockError(RuntimeError):
     pass
 
 
-def unique_subckts(text):
-    # imported here, since the loop bench imports this module
-    from loop import unique_subckts as unique
-    return unique(text)
-
-
 def band_levels(band, vdd):
     if not 0 <= band < BANDS:
         raise BlockError(f"band {band} out of range")
@@ -487,7 +481,7 @@ class Blocks:
         if not header or not netlist:
             raise BlockError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
         cells = pathlib.Path(netlist).read_text()
-        (self.folder / "blocks_cells.spice").write_text(unique_subckts(cells))
+        (self.folder / "blocks_cells.spice").write_text(spice.unique_subckts(cells))
         self.cells = [header, str(self.folder / "blocks_cells.spice")]
         self.levels = []
         for path in PROJECT_LEVELS:

@@ -15,7 +15,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
-from loop import unique_subckts  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD = 5e-9
@@ -340,7 +339,7 @@ class Simulator:
         for path in (header, netlist, ROOT / "circuits" / "delay_line.sp"):
             if not pathlib.Path(path).exists():
                 raise JitterError(f"missing {path}")
-        self.path("ip.spice").write_text(unique_subckts(pathlib.Path(netlist).read_text()))
+        self.path("ip.spice").write_text(spice.unique_subckts(pathlib.Path(netlist).read_text()))
         self.includes = [str(header), str(self.path("ip.spice"))]
         self.session = spice.Session(self.path("ngspice.log"))
         library = self.session.library

@@ -63,25 +63,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def unique_subckts(text):
-    """text with each subcircuit only once.
-
-    signoff writes a cell's own subcircuits beside it, so a cell that others
-    instantiate comes more than once.
-    """
-    kept, skipping, seen = [], False, set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1:
-            skipping = words[1] in seen
-            seen.add(words[1])
-        if not skipping:
-            kept.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(kept) + "\n"
-
-
 class Bench:
     def __init__(self, folder, vdd):
         self.folder = folder
@@ -96,7 +77,7 @@ class Bench:
         for path in levels:
             if not path.exists():
                 raise BenchError(f"missing {path}")
-        (folder / "ip.spice").write_text(unique_subckts(cells))
+        (folder / "ip.spice").write_text(spice.unique_subckts(cells))
         self.includes = [header, str(folder / "ip.spice")] + [str(path) for path in levels]
 
     def deck(self, name, body, control=()):

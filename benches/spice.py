@@ -23,6 +23,25 @@ class SpiceError(RuntimeError):
     pass
 
 
+def unique_subckts(text):
+    """text with each subcircuit only once.
+
+    signoff writes a cell's own subcircuits beside it, so a cell that others
+    instantiate comes more than once.
+    """
+    kept, skipping, seen = [], False, set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            skipping = words[1] in seen
+            seen.add(words[1])
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
