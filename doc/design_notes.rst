@@ -243,3 +243,18 @@ schematic with estimated wire loads.
        1.7 ps σ and a 3σ duty band of 46.95 to 55.47%. The signed worst
        cycle falls on either side of 50% from sample to sample, which
        widens the band further.
+   * - pfd, charge_pump
+     - The pump's switching charge (0.9 to 1.3 fC a reset, from drivers
+       that crossed mid-rail) sets most of the 28.5 ps static phase at tt.
+       Under mismatch (offset bench, 10 samples, private runs) the t0 and
+       t8 tap buffers and the pfd's kit clkbuf_1 inputs dominate: the kit
+       multiplies an nfet_01v8's threshold mismatch by size factors, about
+       4 times at 0.42/0.15, 2.4 at 1/0.15 and 1.7 at 2.6/0.15, which the
+       area law alone misses.
+     - Not landed (branch offset-wip): hand-sized pfd flops with
+       make-before-break NOR-latch drivers, an up cascode on vctrl and L = 6
+       current sources. The offset bench gives −2.1, −3.1 and −0.9 ps
+       nominal at tt, ss_hot and ff_cold, overlap 0.38 ns at ss_hot, but a
+       3σ band of 47, 73 and 33 ps under mismatch. Larger tap buffers and
+       pfd inputs gave 23.5 ps at tt and 34.2 ps at ss_hot. The loop bench
+       has not run on any of it.
