@@ -218,7 +218,7 @@ class Bench:
         log = open(self.folder / "loop.log", "w")
         return deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT)
 
-    def closed_loop(self, band, vctrl, run):
+    def closed_loop(self, vctrl, run):
         deck, log, process = run
         process.wait()
         log.close()
@@ -309,8 +309,10 @@ def main():
             model = bench.model_decay(band, vctrl)
         except BaseException:
             run[2].kill()
+            run[2].wait()
+            run[1].close()
             raise
-        figures = bench.closed_loop(band, vctrl, run)
+        figures = bench.closed_loop(vctrl, run)
         kept, errors = figures["errors"]
         transistor_taus = decay_constants(*transistor_cycles(kept, errors))
         model_taus = decay_constants(*model_cycles(model.t0, model.error))
