@@ -13,12 +13,13 @@ rref ref_src ref_in 100
 xref vdd 0 ref_in ref_line ref_div ref_buffer
 xdiv vdd 0 ref_div clk_logic tspc_div2
 
-* line bias with the pump's reference diodes
+* line bias with copies of the pump's reference diodes, so that icp_p and icp_n sit at the
+* pump's own voltages and the mirrors in line_bias deliver the pump's current
 xbias vdd 0 vctrl vfast vbn vbp icp_n icp_p line_bias
 vpump_p vdd pump_p 0
-xpump_p icp_p icp_p pump_p pump_p sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpump_p icp_p icp_p pump_p pump_p sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
 vpump_n pump_n 0 0
-xpump_n icp_n icp_n pump_n pump_n sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpump_n icp_n icp_n pump_n pump_n sky130_fd_pr__nfet_01v8 w=60 l=3 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 
 * loop filter (hold high ties vctrl to vfast), and the 0 V and set levels for vctrl
 xfilter vdd 0 vctrl hold vfast loop_filter
@@ -26,7 +27,7 @@ vhold hold_src 0 {vdd}
 rhold hold_src hold 10k
 rlow vctrl 0 1e12
 rset vctrl vctrl_set 1e12
-vset vctrl_set 0 0.7
+vset vctrl_set 0 0.7 ac 1
 
 * band code, DC levels through resistors
 vband0 band0_src 0 0
@@ -100,17 +101,19 @@ ccb8 cb8 0 2f
 * The divider's feedback makes its operating point slow to find; an initial
 * condition on one of its nodes settles it and leaves the line untouched.
 .ic v(xdiv.dyn)={vdd}
-.nodeset v(vfast)=0.73 v(vbp)=0.8 v(vbn)=0.89 v(icp_p)=0.22 v(icp_n)=1.03
+.nodeset v(vfast)=0.73 v(vbp)=0.8 v(vbn)=0.89 v(icp_p)=1.07 v(icp_n)=0.69
 .control
 set num_threads=1
-save v(vdd) v(vfast) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) i(vline) i(vpump_p) i(vpump_n)
+save v(vdd) v(vfast) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) i(vline) i(vpump_p) i(vpump_n) i(vset)
 
 * results live in the constant plot, so they are made before the first analysis
 let period = 5e-9
 let window = 150e-12
 let late_limit = period + 100e-12
-* 2 pf mim and about 0.9 pf of converter gates and pump at tt
-let loop_cap = 2.9e-12
+let loop_cap = 0
+let v_side = 0
+let d_low = 0
+let d_high = 0
 let vdd_v = 0
 let half = 0
 let vfast_v = 0
@@ -362,13 +365,49 @@ while k < 6
   end
 end
 let vctrl_lock_v = v_last + (period - d_last)*(v_last - v_prev)/(d_last - d_prev)
-let line_gain_ns_per_v = abs((d_last - d_prev)/(v_last - v_prev))*1e9
+
+* The last two secant points lie a few mV apart, where the few ps of timestep noise in each
+* delay swamp their difference. The gain comes from two finer runs 20 mV either side instead.
+let tstop = 4.2e-9 + 1.5*period
+let v_side = vctrl_lock_v - 0.02
+alter vset dc = $&v_side
+tran 5p $&tstop 0 10p
+let tr0 = 0
+let tr8 = 0
+meas tran tr0 when v(t0)=$&half rise=1
+meas tran tr8 when v(t8)=$&half rise=1
+let d_low = tr8 - tr0
+destroy all
+let v_side = vctrl_lock_v + 0.02
+alter vset dc = $&v_side
+tran 5p $&tstop 0 10p
+let tr0 = 0
+let tr8 = 0
+meas tran tr0 when v(t0)=$&half rise=1
+meas tran tr8 when v(t8)=$&half rise=1
+let d_high = tr8 - tr0
+destroy all
+* a side run without both edges leaves the gain and correction unset, so they are not printed
+if d_low > 0
+  if d_high > 0
+    let line_gain_ns_per_v = abs(d_low - d_high)/0.04*1e9
+  end
+end
+
+* pump reference currents and the capacitance on vctrl at the lock point: the loop capacitor
+* with the corner's MIM, the hold switch and the converter gates in line_bias
 alter vset dc = $&vctrl_lock_v
 op
 let pump_up_ref_ua = abs(i(vpump_p))*1e6
 let pump_dn_ref_ua = abs(i(vpump_n))*1e6
 destroy all
-let pump_current_ua = (pump_up_ref_ua + pump_dn_ref_ua)/2
+ac lin 1 1meg 1meg
+let loop_cap = abs(imag(i(vset)))/(2*pi*1e6)
+destroy all
+* the up source copies the up reference one to one, and the replica loop trims the down
+* current to the up current
+let pump_current_ua = pump_up_ref_ua
+let loop_cap_pf = loop_cap*1e12
 let correction_per_cycle = pump_current_ua*1e-6*line_gain_ns_per_v*1e-9/loop_cap
 
 * figures
@@ -410,6 +449,6 @@ print delay_min_ns delay_max_ns overlap_ps tuning_ratio_min tuning_ratio_max ban
 print t0_high_ns tap_high_gap_max_ps t8_high_margin_min_ns t8_high_margin_search_ns vfast_v lock_band band_step_min_pct band_step_max_pct
 print tap_interval_1_ps tap_interval_2_ps tap_interval_3_ps tap_interval_4_ps
 print tap_interval_5_ps tap_interval_6_ps tap_interval_7_ps tap_interval_8_ps tap_interval_spread_ps
-print vctrl_lock_v line_gain_ns_per_v pump_up_ref_ua pump_dn_ref_ua pump_current_ua correction_per_cycle line_power_mw
+print vctrl_lock_v line_gain_ns_per_v pump_up_ref_ua pump_dn_ref_ua pump_current_ua loop_cap_pf correction_per_cycle line_power_mw
 .endc
 .end

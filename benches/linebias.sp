@@ -14,7 +14,7 @@ xdn icp_n icp_n dn_bot dn_bot sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 * One copy of the stage pull-up unit, gated by vbp, with its drain held at vbp, so it
 * carries exactly the current of one of the two units in line_bias: the line current is twice it.
 xprobe_source probe_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xprobe_switch probe_drain 0 probe_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprobe_switch probe_drain 0 probe_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vprobe probe_drain probe_hold 0
 eprobe probe_hold 0 vbp 0 1
 

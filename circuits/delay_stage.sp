@@ -6,8 +6,8 @@
 
 * half a, starved inverter
 xasp pa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ long for mirror accuracy, lvt for headroom
-xaip xa in pa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ lvt at its lmin, turns on as early as the nfet
-xain xa in na vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=4 ad=0.2436 as=0.3654 pd=1.16 ps=2.58 $ 2x lmin for flicker
+xaip xa in pa vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=4 ad=0.87 as=1.305 pd=1.16 ps=4.74 $ lvt at its lmin, 1.5 um fingers so the ramp follows vbp at ss
+xain xa in na vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=1.16 ps=3.42 $ lmin and wide so the ramp follows vbn at ss, and in series with the sink it adds little flicker
 xasn na vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74 $ long for mirror accuracy
 
 * half a, fixed load and band
@@ -40,8 +40,8 @@ xaon mid ra vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * half b, starved inverter
 xbsp pb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ long for mirror accuracy, lvt for headroom
-xbip xb mid pb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ lvt at its lmin, turns on as early as the nfet
-xbin xb mid nb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=4 ad=0.2436 as=0.3654 pd=1.16 ps=2.58 $ 2x lmin for flicker
+xbip xb mid pb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=4 ad=0.87 as=1.305 pd=1.16 ps=4.74 $ lvt at its lmin, 1.5 um fingers so the ramp follows vbp at ss
+xbin xb mid nb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=1.16 ps=3.42 $ lmin and wide so the ramp follows vbn at ss, and in series with the sink it adds little flicker
 xbsn nb vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74 $ long for mirror accuracy
 
 * half b, fixed load and band

@@ -93,15 +93,15 @@ xcr16 cs vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm of one conver
 * four times the line current into eight units of the stage pull-up (stage = four units, twice the line current)
 xlpa lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
 xlpb lp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
-xlsa vbp vss lp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
-xlsb vbp vss lp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
+xlsa vbp vss lp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=4 ad=0.87 as=1.305 pd=1.16 ps=4.74 $ copy of the stage switch, on
+xlsb vbp vss lp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=4 ad=0.87 as=1.305 pd=1.16 ps=4.74 $ copy of the stage switch, on
 
 * four times the line current into eight units of the stage pull-down
 xmpa mp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
 xmpb mp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74 $ same device as the stage source
-xmsa vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
-xmsb vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74 $ copy of the stage switch, on
-xns vbn vdd mn vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 nf=8 ad=0.4872 as=0.609 pd=2.32 ps=3.74 $ copy of the stage switch, on
+xmsa vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=4 ad=0.87 as=1.305 pd=1.16 ps=4.74 $ copy of the stage switch, on
+xmsb vbn vss mp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=4 ad=0.87 as=1.305 pd=1.16 ps=4.74 $ copy of the stage switch, on
+xns vbn vdd mn vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8 ad=0.9744 as=1.218 pd=2.32 ps=4.58 $ copy of the stage switch, on
 xnn mn vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=8 ad=5.22 as=6.525 pd=2.32 ps=11.9 $ same finger as the stage sink
 
 * pump reference sourced into icp_n
