@@ -33,22 +33,23 @@ option method=trap
 set labels = ( m300 m100 m30 m10 m3 0 3 10 30 100 300 )
 set values = ( -300e-12 -100e-12 -30e-12 -10e-12 -3e-12 0 3e-12 10e-12 30e-12 100e-12 300e-12 )
 set k = 1
-set up_skew_max = 0
-set dn_skew_max = 0
+set up_make_min = 1e4
+set dn_make_min = 1e4
 foreach label $labels
   set value = $values[$k]
   alterparam dphi = $value
   reset
   tran 5p 15n
   let vh = v(half)[0]
-  meas tran up_on when v(up)=$&vh rise=1 td=11.5n
+  let vlow = vh/2
+  let vhigh = 3*vh/2
+
+  * The pump's pmos switches follow the falling edges of upb and up, its nmos switches the
+  * rising edges of dn and dnb, so those edges bound the pulses.
+  meas tran up_on when v(upb)=$&vh fall=1 td=11.5n
   meas tran up_off when v(up)=$&vh fall=1 td=11.5n
   meas tran dn_on when v(dn)=$&vh rise=1 td=11.5n
-  meas tran dn_off when v(dn)=$&vh fall=1 td=11.5n
-  meas tran upb_off when v(upb)=$&vh fall=1 td=11.5n
-  meas tran upb_on when v(upb)=$&vh rise=1 td=11.5n
-  meas tran dnb_off when v(dnb)=$&vh fall=1 td=11.5n
-  meas tran dnb_on when v(dnb)=$&vh rise=1 td=11.5n
+  meas tran dn_off when v(dnb)=$&vh rise=1 td=11.5n
   meas tran ref_edge when v(ref)=$&vh rise=1 td=11.5n
   meas tran fb_edge when v(fb)=$&vh rise=1 td=11.5n
   let up_ns = (up_off - up_on)*1e9
@@ -57,12 +58,23 @@ foreach label $labels
   echo "pfd_up_ns_$label = $&up_ns"
   echo "pfd_dn_ns_$label = $&dn_ns"
   echo "pfd_diff_ps_$label = $&diff_ps"
-  let up_skew = max(abs(upb_off - up_on), abs(upb_on - up_off))*1e12
-  let dn_skew = max(abs(dnb_off - dn_on), abs(dnb_on - dn_off))*1e12
-  let up_skew = max(up_skew, $up_skew_max)
-  let dn_skew = max(dn_skew, $dn_skew_max)
-  set up_skew_max = "$&up_skew"
-  set dn_skew_max = "$&dn_skew"
+
+  * make before break: the switch turning off crosses a quarter swing from its on level later
+  * than the one turning on
+  meas tran upb_low when v(upb)=$&vlow fall=1 td=11.5n
+  meas tran up_low_end when v(up)=$&vlow rise=1 td=11.5n
+  meas tran up_low when v(up)=$&vlow fall=1 td=11.5n
+  meas tran upb_low_end when v(upb)=$&vlow rise=1 td=11.5n
+  meas tran dn_high when v(dn)=$&vhigh rise=1 td=11.5n
+  meas tran dnb_high_end when v(dnb)=$&vhigh fall=1 td=11.5n
+  meas tran dnb_high when v(dnb)=$&vhigh rise=1 td=11.5n
+  meas tran dn_high_end when v(dn)=$&vhigh fall=1 td=11.5n
+  let up_make = min(up_low_end - upb_low, upb_low_end - up_low)*1e12
+  let dn_make = min(dnb_high_end - dn_high, dn_high_end - dnb_high)*1e12
+  let up_make = min(up_make, $up_make_min)
+  let dn_make = min(dn_make, $dn_make_min)
+  set up_make_min = "$&up_make"
+  set dn_make_min = "$&dn_make"
   if $value = 0
     let overlap = (min(up_off, dn_off) - max(up_on, dn_on))*1e9
     let path_skew = ((up_on - ref_edge) - (dn_on - fb_edge))*1e12
@@ -78,8 +90,8 @@ foreach label $labels
   set k = "$&next"
 end
 
-echo "pfd_up_skew_ps = $up_skew_max"
-echo "pfd_dn_skew_ps = $dn_skew_max"
+echo "pfd_up_make_ps = $up_make_min"
+echo "pfd_dn_make_ps = $dn_make_min"
 
 * hold release with the line at 0.8 period, hold falling between the edges at 12 and 17 ns
 alterparam dphi = 0
@@ -91,7 +103,7 @@ let vh = v(half)[0]
 meas tran release_edge when v(ref)=$&vh rise=1 td=13.5n
 meas tran release when v(xdut.reset_n)=$&vh rise=1 td=13.5n
 meas tran first_dn when v(dn)=$&vh rise=1 td=13.5n
-meas tran first_up when v(up)=$&vh rise=1 td=13.5n
+meas tran first_up when v(upb)=$&vh fall=1 td=13.5n
 meas tran first_fb when v(fb)=$&vh rise=1 td=17.5n
 let release_ps = (release - release_edge)*1e12
 let lead_ns = (first_up - first_dn)*1e9

@@ -1,0 +1,220 @@
+offset bench: pfd, charge pump and loop filter through the tap buffers, skew for zero net charge
+.param skew=0
+.param vlock=0.73
+
+vdd vdd 0 {vdd}
+
+* line edges
+* Each edge comes from a ref_buffer, whose line drive is the output inverter of a delay_stage, and
+* loads a delay_stage input as the line nodes in and n8 do. The skew is read at these nodes.
+vref ref_src 0 pulse(0 {vdd} 2n 70p 70p 2.43n 5n)
+rref ref_src ref_in 100
+vfb fb_src 0 pulse(0 {vdd} {2n+skew} 70p 70p 2.43n 5n)
+rfb fb_src fb_in 100
+xref_drive vdd 0 ref_in line_in ref_div ref_buffer
+xfb_drive vdd 0 fb_in line_n8 fb_div ref_buffer
+cref_div ref_div 0 3f
+cfb_div fb_div 0 3f
+xstage_in vdd 0 line_in stage_in_out vbn vbp vss vss vss vdd delay_stage
+xstage_n8 vdd 0 line_n8 stage_n8_out vbn vbp vss vss vss vdd delay_stage
+vss vss 0 0
+cline_in line_in 0 1f
+cline_n8 line_n8 0 1f
+
+* tap buffers t0 and t8, copies of those in delay_line
+xa0p m0 line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa0n m0 line_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb0p t0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb0n t0 m0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa8p m8 line_n8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xa8n m8 line_n8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb8p t8 m8 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xb8n t8 m8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cm0 m0 0 1f
+cm8 m8 0 1f
+
+* tap loads as in guisca_analog: line wire, detector, sampler clock buffer, pfd
+ct0 t0 0 13f
+ct8 t8 0 13f
+xdet0 vdd 0 t0 0 p0 transition_detector
+xdet8 vdd 0 t8 vdd p8 transition_detector
+cp0 p0 0 1f
+cp8 p8 0 4f
+xsample0 t0 0 0 vdd vdd sample0 sky130_fd_sc_hd__clkbuf_1
+xsample8 t8 0 0 vdd vdd sample8 sky130_fd_sc_hd__clkbuf_1
+csample0 sample0 0 5f
+csample8 sample8 0 5f
+
+* hold high through the operating point, released on the first edge at 2 ns
+vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rhold hold_src hold 2k
+xpfd vdd 0 t0 t8 hold up upb dn dnb pfd
+cup up 0 3f
+cupb upb 0 3f
+cdn dn 0 3f
+cdnb dnb 0 3f
+
+* pump and its references
+* vctrl is held at the lock point by a stiff source, whose current is the pump's net charge.
+* vicp reads the up reference current, which the up source copies one to one, so it gives
+* the ideal slope of net charge against skew.
+xbias vdd 0 nbias pbias bias
+cpbias pbias 0 2f
+xline_bias vdd 0 vctrl vfast vbn vbp icp_n icp_line line_bias
+vicp icp_p icp_line 0
+xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump
+xfilter vdd 0 vctrl 0 vfast loop_filter
+vlock vctrl 0 {vlock}
+cvfast vfast 0 20f
+cvbn vbn 0 80f
+cvbp vbp 0 80f
+
+.options method=trap
+* The default charge tolerance leaves about 0.1 fC a cycle of integration error in the switch
+* charges, which is 2 ps here.
+.options chgtol=1e-18
+.control
+set num_threads=1
+
+* results live in the constant plot, so they are made before the first analysis
+let period = 5e-9
+let cycles = 2
+let start = 14.5e-9
+let stop = start + cycles*period
+let tstop = stop + 0.5e-9
+let step = 5e-12
+let vdd_v = 0
+let half = 0
+let vfast_v = 0
+let icp = 0
+let icp_now = 0
+let ideal_slope = 0
+let skew_now = 0
+let charge = 0
+let node_skew = 0
+let charge_a = 0
+let skew_a = 0
+let charge_b = 0
+let skew_b = 0
+let charge_first = 0
+let skew_first = 0
+let edge_at = 0
+let skew_s = 0
+let middle = 0
+let slope = 0
+let zero = 0
+let target = 0
+let found = 0
+let pass = 0
+let side = 0
+let runs = 0
+let first_half = 0
+let second_half = 0
+let drift = 0
+
+* lock point: vfast, the fast end of the window where the band search leaves the loop
+op
+let vdd_v = v(vdd)
+let half = vdd_v/2
+let vfast_v = v(vfast)
+destroy all
+alterparam vlock = $&vfast_v
+
+* skew search
+* Each run integrates the current into vctrl over two cycles, after two compared ones, and
+* reads the skew at the line nodes on the first edge pair of that span. The first run is at
+* zero skew; then pairs of runs 5 ps either side of the estimated zero, until a pair brackets it.
+let pass = 0
+while pass < 7
+  let skew_s = skew_now*1e-12
+  alterparam skew = $&skew_s
+  reset
+  tran 1p $&tstop 0 $&step
+  let runs = runs + 1
+  let q_total = 1
+  let q_first = 1
+  let ref_edge = 0
+  let fb_edge = 0
+  let edge_at = start
+  let middle = start + cycles*period/2
+  let icp_run = 0
+  meas tran q_total integ i(vlock) from=$&start to=$&stop
+  meas tran icp_run avg i(vicp) from=$&start to=$&stop
+  meas tran q_first integ i(vlock) from=$&start to=$&middle
+  meas tran ref_edge when v(line_in)=$&half rise=1 td=$&edge_at
+  meas tran fb_edge when v(line_n8)=$&half rise=1 td=$&edge_at
+  if q_total = 1 or q_first = 1 or ref_edge = 0 or fb_edge = 0 or icp_run = 0
+    echo "offset bench failed: a charge or edge measure failed in run $&runs"
+    break
+  end
+  let charge = q_total/cycles*1e15
+  let first_half = q_first/(cycles/2)*1e15
+  let second_half = (q_total - q_first)/(cycles/2)*1e15
+  if abs(first_half - second_half) > drift
+    let drift = abs(first_half - second_half)
+  end
+  let node_skew = (fb_edge - ref_edge)*1e12
+  let icp_now = icp_run
+  destroy all
+  echo "run $&runs: source skew $&skew_now ps, skew $&node_skew ps, net charge $&charge fC a cycle"
+
+  if pass = 0
+    let icp = icp_now
+    let charge_first = charge
+    let skew_first = node_skew
+    let ideal_slope = icp*1e3
+    let target = node_skew - charge/ideal_slope
+  else
+    if side = 0
+      let skew_a = node_skew
+      let charge_a = charge
+    else
+      let skew_b = node_skew
+      let charge_b = charge
+      let slope = (charge_b - charge_a)/(skew_b - skew_a)
+      if slope <= 0
+        echo "offset bench failed: net charge does not rise with skew"
+        break
+      end
+      let zero = skew_a - charge_a/slope
+      if charge_a*charge_b <= 0
+        let found = 1
+        break
+      end
+      let target = zero
+    end
+    let side = 1 - side
+  end
+
+  * next source skew, from the offset between source and line nodes in this run
+  if side = 0
+    let skew_now = skew_now + target - node_skew - 5
+  else
+    let skew_now = skew_now + 10
+  end
+  let pass = pass + 1
+end
+
+* figures
+let charge_zero_fc = charge_first - slope*skew_first
+let slope_ratio = slope/ideal_slope
+let icp_ua = icp*1e6
+echo "vlock_v = $&vfast_v"
+echo "icp_ua = $&icp_ua"
+echo "net_charge_zero_skew_fc = $&charge_zero_fc"
+echo "slope_fc_per_ps = $&slope"
+echo "slope_ratio = $&slope_ratio"
+echo "settle_drift_fc = $&drift"
+echo "runs = $&runs"
+if found = 0
+  echo "offset bench failed: no pair of runs brackets zero net charge"
+else
+  if slope_ratio < 0.5
+    echo "offset bench failed: slope at the zero is under half the pump current (dead zone)"
+  else
+    let static_phase_ps = zero
+    echo "static_phase_ps = $&static_phase_ps"
+  end
+end
+.endc
+.end
