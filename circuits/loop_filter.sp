@@ -1,9 +1,10 @@
 .subckt loop_filter vdd vss vctrl hold vfast
 
-* loop capacitor, two 0.59 pf units
-* The converter gates in line_bias add 0.67 to 0.87 pf on vctrl, so vctrl carries 1.9 to 2.1 pf.
-xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pf, 1.18 pf in all for a of 0.14 to 0.27 over corners
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pf, 1.18 pf in all for a of 0.14 to 0.27 over corners
+* loop capacitor, three 0.5 pf units
+* The converter gates in line_bias add 0.67 to 0.87 pf on vctrl.
+xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf; 1.5 pf in all puts the bandwidth inside 4 to 12 mhz at ss_hot and ff_cold
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ copy of xc1
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ copy of xc1
 
 * hold switch
 xn1 hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold_b inverter, minimum n
