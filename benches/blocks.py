@@ -25,6 +25,9 @@ LINE_STEP = 25e-12
 # edge a period after the first, all from rest
 LINE_FIRST_EDGE = 0.1e-9
 LINE_MARGIN = 0.3e-9
+
+# t0 trails ref_line by the input dummy stage, an eighth of the line
+LINE_REACH = 1.15 + 1 / 8
 LINE_RETRIES = 2
 
 # line lag: a vctrl step on line_bias with the line at rest, read through the line's delay per
@@ -729,7 +732,7 @@ class Blocks:
             self.alter(f"vb{bit}", level)
         self.alter("vforce", vctrl)
         last = LINE_FIRST_EDGE + (1 + DUTY if gap else 1) * PERIOD
-        stop = last + 1.15 * estimate + LINE_MARGIN
+        stop = last + LINE_REACH * estimate + LINE_MARGIN
         for attempt in range(LINE_RETRIES + 1):
             data = self.transient(stop, ["v(t0)", "v(t8)"])
             try:
@@ -757,7 +760,7 @@ class Blocks:
         self.load("lag", self.line_deck(vctrl, lag=True), levels=1)
         for bit, level in enumerate(band_levels(band, self.vdd)):
             self.alter(f"vb{bit}", level)
-        stop = LINE_FIRST_EDGE + 1.15 * estimate + LINE_MARGIN
+        stop = LINE_FIRST_EDGE + LINE_REACH * estimate + LINE_MARGIN
 
         def delay():
             data = self.transient(stop, ["v(t0)", "v(t8)"])
