@@ -40,11 +40,15 @@ CROSSING_BENCHES = line linebias pump pfd sampler divider retime combiner
 crossings:
 	mkdir -p build/crossings
 	rm -f build/crossings/status.log
+	failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2 > build/crossings/$$bench.log 2>&1; \
-	  echo "$$bench: exit $$?" >> build/crossings/status.log; \
-	done
-	cat build/crossings/status.log
+	  status=$$?; \
+	  echo "$$bench: exit $$status" >> build/crossings/status.log; \
+	  [ $$status -eq 0 ] || failed=1; \
+	done; \
+	cat build/crossings/status.log; \
+	exit $$failed
 
 signoff:
 	signoff run $(CONFIG)

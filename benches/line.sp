@@ -171,7 +171,7 @@ while pass < 2
       if b = 15
         let tstop = 6.2e-9 + 2*period
       else
-        let tstop = 6.2e-9 + delay_fast[b+1]
+        let tstop = 7.2e-9 + delay_fast[b+1]
       end
     else
       if b = 15
