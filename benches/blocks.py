@@ -26,8 +26,8 @@ LINE_STEP = 25e-12
 LINE_FIRST_EDGE = 0.1e-9
 LINE_MARGIN = 0.3e-9
 
-# t0 trails ref_line by the input dummy stage, an eighth of the line
-LINE_REACH = 1.15 + 1 / 8
+# t8's first edge from rest trails t0 by more than the table's second-edge delay
+LINE_REACH = 1.3
 LINE_RETRIES = 2
 
 # line lag: a vctrl step on line_bias with the line at rest, read through the line's delay per

@@ -456,7 +456,7 @@ class Simulator:
         self.load(name, lines)
 
     def line_run(self, name, edges, tail=1.3):
-        probes = [f"v(xline.n{stage})" for stage in range(0, STAGES + 1)]
+        probes = ["v(ref_line)"] + [f"v(xline.n{stage})" for stage in range(1, STAGES + 1)]
         probes += [f"v(xline.xs{MEASURED_STAGE}.{node})" for node in NODES if node != "out"]
         probes += ["v(vbn)", "v(vbp)"]
         self.command("save " + " ".join(probes))
@@ -465,9 +465,9 @@ class Simulator:
         return self.session.vectors(self.path(f"{name}.txt"), probes)
 
     def stage_inputs(self, data, edges):
-        """Rising crossings of n0 (the input dummy stage) to n8, one row an edge."""
+        """Rising crossings of ref_line and n1 to n8, one row an edge."""
         rows = []
-        for probe in [f"v(xline.n{stage})" for stage in range(0, STAGES + 1)]:
+        for probe in ["v(ref_line)"] + [f"v(xline.n{stage})" for stage in range(1, STAGES + 1)]:
             found = crossings_cubic(data["time"], data[probe], self.vdd / 2, "rise")
             if len(found) < edges:
                 raise JitterError(f"{probe} rose {len(found)} times, {edges} expected")
@@ -478,7 +478,7 @@ class Simulator:
         return times
 
     def line_delay(self, vctrl, name, edges=SEARCH_EDGES):
-        """n0 to n8 delay of the last edge; the t0 and t8 tap buffers are identical."""
+        """ref_line to n8 delay of the last edge; the t0 and t8 tap buffers are identical."""
         self.load_line(name, vctrl)
         times = self.stage_inputs(self.line_run(name, edges, tail=1.5), edges)
         return times[-1, STAGES] - times[-1, 0]
@@ -578,7 +578,7 @@ def isf_from_kicks(times, kicks, reference_edges):
     """Sensitivity of the line delay to charge at each node of a stage (s/C), against the time
     of the kick after the stage's input edge.
 
-    times holds the rising crossings of n0 to n8, one row an edge. A kick on
+    times holds the rising crossings of ref_line and n1 to n8, one row an edge. A kick on
     stage s is read as the change of n(s+1) minus n(s-1), so that a kick on the output node,
     which also slows the next stage, counts whole. The unkicked value comes from the two
     reference edges, linear in the edge number between them.

@@ -1,11 +1,8 @@
 .subckt delay_line vdd vss in t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3
 
-* input dummy stage
-* ref_buffer drives it; its output feeds stage 1 and the t0 buffer, so t0 sees the same ramp as t1 to t8
-xs0 vdd vss in n0 vbn vbp b0 b1 b2 b3 delay_stage
-
 * stages
-xs1 vdd vss n0 n1 vbn vbp b0 b1 b2 b3 delay_stage
+* No input dummy stage: it would delay t0 by a stage against clk_logic and move the sampler's long threshold.
+xs1 vdd vss in n1 vbn vbp b0 b1 b2 b3 delay_stage
 xs2 vdd vss n1 n2 vbn vbp b0 b1 b2 b3 delay_stage
 xs3 vdd vss n2 n3 vbn vbp b0 b1 b2 b3 delay_stage
 xs4 vdd vss n3 n4 vbn vbp b0 b1 b2 b3 delay_stage
@@ -19,8 +16,8 @@ xs8 vdd vss n7 n8 vbn vbp b0 b1 b2 b3 delay_stage
 xs9 vdd vss n8 n9 vbn vbp b0 b1 b2 b3 delay_stage
 
 * tap buffers, identical on t0 to t8
-xa0p m0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small, light load on the line
-xa0n m0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum n, light load on the line
+xa0p m0 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small, light load on the line
+xa0n m0 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum n, light load on the line
 xb0p t0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ detector and two clock buffers plus route
 xb0n t0 m0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap driver n, p at 3.5x
 xa1p m1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of xa0p
@@ -58,7 +55,6 @@ xb8n t8 m8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 * wire load
 cw_in in vss 1f
-cw_n0 n0 vss 1f
 cw_n1 n1 vss 1f
 cw_n2 n2 vss 1f
 cw_n3 n3 vss 1f
