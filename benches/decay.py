@@ -39,11 +39,13 @@ def fitted_span(errors, threshold=THRESHOLD):
     return first, last
 
 
-def time_constant(errors, period, threshold=THRESHOLD):
+def time_constant(errors, period, threshold=THRESHOLD, first_swing=False):
     """Time constant (s) of a decaying phase error, one error (s) a reference cycle.
 
     ln|e| is fitted by least squares against the cycle number over the cycles whose
-    |e| exceeds threshold, from the first such cycle to the last consecutive one.
+    |e| exceeds threshold, from the first such cycle to the last consecutive one. With
+    first_swing the fit ends before the first change of sign, so that a decay which
+    overshoots is fitted over its first swing.
     """
     if isinstance(period, bool) or not isinstance(period, (numbers.Real, np.floating)):
         raise DecayError(f"period {period!r} is not a number")
@@ -52,6 +54,10 @@ def time_constant(errors, period, threshold=THRESHOLD):
     values = _values(errors)
     first, last = fitted_span(values, threshold)
     span = values[first: last + 1]
+    if first_swing:
+        flipped = np.flatnonzero(np.sign(span) != np.sign(span[0]))
+        if len(flipped):
+            span = span[:flipped[0]]
     if len(span) < MIN_CYCLES:
         raise DecayError(f"{len(span)} cycles above {threshold * 1e12:.1f} ps, at least {MIN_CYCLES} needed")
 

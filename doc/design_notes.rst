@@ -210,10 +210,9 @@ schematic with estimated wire loads.
        Its stand-in pump diodes held icp_p at 0.19 V instead of 1.06 V and
        read the pump current 9 to 10% low, and the loop capacitance was
        typed.
-     - On the branch stage-switches (not landed): the gain from two runs
-       20 mV either side of the lock point at a 10 ps step, copies of the
-       pump's own diodes, and an AC measurement of the capacitance on
-       vctrl at the lock point.
+     - Landed: the gain from two runs 20 mV either side of the lock point
+       at a 10 ps step, copies of the pump's own diodes, and an AC
+       measurement of the capacitance on vctrl at the lock point.
    * - delay_stage
      - At ss_hot the narrow nmos switches (four 0.42/0.3 fingers) charge
        the idle sink's drain slowly, so at the threshold crossing that node
@@ -221,15 +220,14 @@ schematic with estimated wire loads.
        rose 8% for 19% more mirror current, and 2.5 ns of the 5 ns line
        delay did not follow the current (1.8 ns at tt, 1.3 ns at ff_cold).
        This is the cause of the bandwidth spread above.
-     - On the branch stage-switches (not landed): nmos switches 3.36/0.15
-       and pmos switches 6 µm at 0.35 µm, the bias branches' switch copies
-       to match, and 1.18 pF of loop capacitor. The fixed part is then 1.12,
-       1.15 and 1.06 ns, the line bench's correction per cycle 0.244, 0.136
-       and 0.275 at tt, ss_hot and ff_cold, every band row still met at
-       five corners. The model bench gives 5.61 MHz at ss_hot but 14.81 MHz
-       at ff_cold, where its decay from 300 ps short runs faster than the
-       small-signal a = 0.295 suggests (10.9 MHz). The loop, duty and
-       combiner benches have not run on it.
+     - Landed: nmos switches 3.36/0.15 and pmos switches 6 µm at 0.35 µm,
+       the bias branches' switch copies to match. The fixed part is then
+       1.12, 1.15 and 1.06 ns, and every band row is still met at five
+       corners (line bench). With the new pump and 1.5 pF of loop
+       capacitor the model bench gives 7.97, 4.28 and 11.11 MHz at tt,
+       ss_hot and ff_cold (``signoff sim`` model runs of 38598fe), inside
+       4 to 12 MHz at all three. An intermediate 1.18 pF gave 5.61 MHz at
+       ss_hot but 14.81 MHz at ff_cold.
    * - delay_line, edge_combiner
      - Under mismatch (duty bench, 10 samples at tt, private run) the tap
        intervals spread 9.6 ps σ, 7.6 ps of it from the tap buffers' first
@@ -251,10 +249,51 @@ schematic with estimated wire loads.
        multiplies an nfet_01v8's threshold mismatch by size factors, about
        4 times at 0.42/0.15, 2.4 at 1/0.15 and 1.7 at 2.6/0.15, which the
        area law alone misses.
-     - Not landed (branch offset-wip): hand-sized pfd flops with
-       make-before-break NOR-latch drivers, an up cascode on vctrl and L = 6
-       current sources. The offset bench gives −2.1, −3.1 and −0.9 ps
-       nominal at tt, ss_hot and ff_cold, overlap 0.38 ns at ss_hot, but a
-       3σ band of 47, 73 and 33 ps under mismatch. Larger tap buffers and
-       pfd inputs gave 23.5 ps at tt and 34.2 ps at ss_hot. The loop bench
-       has not run on any of it.
+     - Landed: hand-sized pfd flops with make-before-break NOR-latch
+       drivers, an up cascode on vctrl and L = 6 current sources. The
+       offset bench gives −2.1, −3.1 and −0.9 ps nominal at tt, ss_hot and
+       ff_cold, overlap 0.38 ns at ss_hot. Under mismatch the band is still
+       −48 to +35 ps at tt (offset bench, 10 samples, on 309ab34), so the
+       row static_phase_mismatch stays open.
+   * - delay_line
+     - An input dummy stage before stage 1 (review finding 14) delays t0
+       by one stage against clk_logic, which comes from ref_buffer through
+       the divider. The phase sampler's long flag compares clk_logic at t2
+       and t7, so its threshold fell from 8/7 of a period to about one
+       period. In the loop bench's band search long was set at 4.56 ns at
+       ss_hot and 5.16 ns at tt, and the search kept band 0 at ss_hot
+       where the model kept band 2 (loop bench runs on 309ab34).
+     - Taken out again. The output dummy stage now sits on the line's band
+       as the other stages do. An input dummy needs a matching delay on
+       the divider's clock, whose TSPC input would then see a starved
+       ramp. That is not built, and the input half of finding 14 stays
+       open.
+   * - line bench
+     - At ss_cold (make crossings) the run of band 14 at vfast ended 13 ps
+       before t8's second fall, so a failed measure voided the run. Each
+       run at vfast stopped at 6.2 ns plus the delay of the band above,
+       which left 0.4 ps at ss_hot for band 14.
+     - The runs at vfast stop 1 ns later. The same margin let a slower
+       delay-line fault void the run instead of failing band_low.
+   * - model bench
+     - With both pump currents doubled (a fault candidate) the model's
+       decay from 300 ps short changes sign within the fitted cycles at
+       tt, and the bench stops without a bandwidth figure, because the
+       exponential fit has no meaning for a ringing decay.
+     - Not changed. The pump fault uses a four-to-three mirror error
+       instead, which the bandwidth row catches at ff_cold (15.05 MHz
+       against 11.46 MHz, model bench runs on the version with the input
+       dummy stage, before it was taken out). A loop
+       that rings still ends the model bench with an error, not a figure.
+   * - charge_pump
+     - At ss_cold (make crossings) up and down currents part by 11.9% at
+       0.85 V, inside that corner's window of 0.54 to 0.88 V. The up
+       cascode has its gate on vctrl and needs 0.75 V of source-to-gate
+       voltage at ss and −40 °C, so the up source has 0.16 V left at 0.80
+       V and leaves saturation. The trim device can only add to the down
+       sink, and the replica amplifier's output reaches 0 V at 0.825 V.
+       The loop locks at 0.77 V there, below the break.
+     - Not mended. A cascode gate a fixed step below vctrl, or wider
+       cascodes running near threshold with less overdrive on the
+       sources, would give the up source its headroom. Listed as
+       crossing_pump_match.

@@ -75,6 +75,17 @@ class BadDecay(unittest.TestCase):
         with self.assertRaises(decay.DecayError):
             decay.time_constant([300e-12, 150e-12, -80e-12, 40e-12, -20e-12, 10e-12], PERIOD)
 
+    def test_first_swing_of_overshoot(self):
+        values = [-300e-12 * 0.8 ** n for n in range(5)] + [30e-12, 20e-12, -8e-12]
+        tau = decay.time_constant(values, PERIOD, first_swing=True)
+        self.assertAlmostEqual(tau, -PERIOD / math.log(0.8), delta=1e-15)
+        with self.assertRaises(decay.DecayError):
+            decay.time_constant(values, PERIOD)
+
+    def test_first_swing_too_short(self):
+        with self.assertRaises(decay.DecayError):
+            decay.time_constant([300e-12, 150e-12, -80e-12, 40e-12, -20e-12, 10e-12], PERIOD, first_swing=True)
+
     def test_growing(self):
         with self.assertRaises(decay.DecayError):
             decay.time_constant(geometric(10e-12, -0.1, cycles=10), PERIOD)
