@@ -22,18 +22,18 @@ cline_in line_in 0 1f
 cline_n8 line_n8 0 1f
 
 * tap buffers t0 and t8, copies of those in delay_line
-xa0p m0 line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xa0n m0 line_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb0p t0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xb0n t0 m0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa8p m8 line_n8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xa8n m8 line_n8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb8p t8 m8 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xb8n t8 m8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa0p m0 line_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa0n m0 line_in 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb0p t0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xb0n t0 m0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa8p m8 line_n8 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa8n m8 line_n8 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xb8p t8 m8 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xb8n t8 m8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cm0 m0 0 1f
 cm8 m8 0 1f
 
-* tap loads as in guisca_analog: line wire, detector, sampler clock buffer, pfd
+* tap loads as in guisca_analog: line wire, detector, sampler clock buffer, fill buffer, pfd
 ct0 t0 0 13f
 ct8 t8 0 13f
 xdet0 vdd 0 t0 0 p0 transition_detector
@@ -44,6 +44,10 @@ xsample0 t0 0 0 vdd vdd sample0 sky130_fd_sc_hd__clkbuf_1
 xsample8 t8 0 0 vdd vdd sample8 sky130_fd_sc_hd__clkbuf_1
 csample0 sample0 0 5f
 csample8 sample8 0 5f
+xfill0 t0 0 0 vdd vdd fill0 sky130_fd_sc_hd__clkbuf_1
+xfill8 t8 0 0 vdd vdd fill8 sky130_fd_sc_hd__clkbuf_1
+cfill0 fill0 0 1f
+cfill8 fill8 0 1f
 
 * hold high through the operating point, released on the first edge at 2 ns
 vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)

@@ -30,7 +30,10 @@ xcomb vdd vss p1 p2 p3 p4 p5 p6 p7 p8 toggle edge_combiner
 xclkbuf vdd vss toggle clk_out clock_buffer
 
 * tap load fill
-* every tap sees one detector and two clkbuf_1 inputs; these make up the taps with fewer users
+* Every tap sees one detector, two clkbuf_1 inputs and one copy of the pfd's input inverter
+* pair. These make up the taps with fewer users.
+xfill0 t0 vss vss vdd vdd fill0 sky130_fd_sc_hd__clkbuf_1
+xfill8 t8 vss vss vdd vdd fill8 sky130_fd_sc_hd__clkbuf_1
 xfill1a t1 vss vss vdd vdd fill1a sky130_fd_sc_hd__clkbuf_1
 xfill1b t1 vss vss vdd vdd fill1b sky130_fd_sc_hd__clkbuf_1
 xfill3a t3 vss vss vdd vdd fill3a sky130_fd_sc_hd__clkbuf_1
@@ -40,6 +43,36 @@ xfill4b t4 vss vss vdd vdd fill4b sky130_fd_sc_hd__clkbuf_1
 xfill5b t5 vss vss vdd vdd fill5b sky130_fd_sc_hd__clkbuf_1
 xfill6 t6 vss vss vdd vdd fill6 sky130_fd_sc_hd__clkbuf_1
 xfill7 t7 vss vss vdd vdd fill7 sky130_fd_sc_hd__clkbuf_1
+
+* pfd input copies
+xpfill1_in_p pfill1_n t1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pfd's xref_in_p
+xpfill1_in_n pfill1_n t1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the pfd's xref_in_n
+xpfill1_ck_p pfill1 pfill1_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pfd's xref_ck_p
+xpfill1_ck_n pfill1 pfill1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pfd's xref_ck_n
+xpfill2_in_p pfill2_n t2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pfd's xref_in_p
+xpfill2_in_n pfill2_n t2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the pfd's xref_in_n
+xpfill2_ck_p pfill2 pfill2_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pfd's xref_ck_p
+xpfill2_ck_n pfill2 pfill2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pfd's xref_ck_n
+xpfill3_in_p pfill3_n t3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pfd's xref_in_p
+xpfill3_in_n pfill3_n t3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the pfd's xref_in_n
+xpfill3_ck_p pfill3 pfill3_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pfd's xref_ck_p
+xpfill3_ck_n pfill3 pfill3_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pfd's xref_ck_n
+xpfill4_in_p pfill4_n t4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pfd's xref_in_p
+xpfill4_in_n pfill4_n t4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the pfd's xref_in_n
+xpfill4_ck_p pfill4 pfill4_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pfd's xref_ck_p
+xpfill4_ck_n pfill4 pfill4_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pfd's xref_ck_n
+xpfill5_in_p pfill5_n t5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pfd's xref_in_p
+xpfill5_in_n pfill5_n t5 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the pfd's xref_in_n
+xpfill5_ck_p pfill5 pfill5_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pfd's xref_ck_p
+xpfill5_ck_n pfill5 pfill5_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pfd's xref_ck_n
+xpfill6_in_p pfill6_n t6 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pfd's xref_in_p
+xpfill6_in_n pfill6_n t6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the pfd's xref_in_n
+xpfill6_ck_p pfill6 pfill6_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pfd's xref_ck_p
+xpfill6_ck_n pfill6 pfill6_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pfd's xref_ck_n
+xpfill7_in_p pfill7_n t7 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the pfd's xref_in_p
+xpfill7_in_n pfill7_n t7 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the pfd's xref_in_n
+xpfill7_ck_p pfill7 pfill7_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pfd's xref_ck_p
+xpfill7_ck_n pfill7 pfill7_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pfd's xref_ck_n
 
 * wire loads
 cw_ref_line ref_line vss 4f
@@ -93,4 +126,20 @@ cw_fill4b fill4b vss 1f
 cw_fill5b fill5b vss 1f
 cw_fill6 fill6 vss 1f
 cw_fill7 fill7 vss 1f
+cw_fill0 fill0 vss 1f
+cw_fill8 fill8 vss 1f
+cw_pfill1_n pfill1_n vss 0.5f
+cw_pfill1 pfill1 vss 1f
+cw_pfill2_n pfill2_n vss 0.5f
+cw_pfill2 pfill2 vss 1f
+cw_pfill3_n pfill3_n vss 0.5f
+cw_pfill3 pfill3 vss 1f
+cw_pfill4_n pfill4_n vss 0.5f
+cw_pfill4 pfill4 vss 1f
+cw_pfill5_n pfill5_n vss 0.5f
+cw_pfill5 pfill5 vss 1f
+cw_pfill6_n pfill6_n vss 0.5f
+cw_pfill6 pfill6 vss 1f
+cw_pfill7_n pfill7_n vss 0.5f
+cw_pfill7 pfill7 vss 1f
 .ends

@@ -1,8 +1,16 @@
 .subckt pfd vdd vss ref fb hold up upb dn dnb
 
 * tap buffers
-xbuf_ref ref vss vss vdd vdd ck_up sky130_fd_sc_hd__clkbuf_1 $ same input load as every other tap user
-xbuf_fb fb vss vss vdd vdd ck_dn sky130_fd_sc_hd__clkbuf_1 $ same input load as every other tap user
+* Hand-sized in place of a kit clkbuf_1, whose 0.52 um nfets carry about 42 mV of threshold
+* mismatch. guisca_analog puts a copy of the first inverter on every other tap.
+xref_in_p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the tap buffer's first inverter
+xref_in_n ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the tap buffer's first inverter
+xref_ck_p ck_up ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rising clock edge, 4x kit area
+xref_ck_n ck_up ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling edge only precharges arm
+xfb_in_p fb_n fb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xref_in_p
+xfb_in_n fb_n fb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of xref_in_n
+xfb_ck_p ck_dn fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xref_ck_p
+xfb_ck_n ck_dn fb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xref_ck_n
 
 * hold set at once, released on ref; dummy clock load on fb
 * The kit flop stays here: its output is static while tracking, so its mismatch and speed only
@@ -116,6 +124,8 @@ xdnb_n dnb dn_off_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.7
 * wire loads
 cw_ref ref vss 1f
 cw_fb fb vss 1f
+cw_ref_n ref_n vss 0.5f
+cw_fb_n fb_n vss 0.5f
 cw_hold hold vss 2f
 cw_ck_up ck_up vss 2f
 cw_ck_dn ck_dn vss 2f
