@@ -716,12 +716,21 @@ class Blocks:
             lines += ["vshift_n vbn vbn_bias dc 0", "vshift_p vbp vbp_bias dc 0",
                       "vstep vctrl vctrl_force pulse(0 0 0 20p 20p 1 2)", "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f"]
         lines.append("xline vdd 0 ref_line t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line")
-        lines.append("* t0 and t8 loaded as in the IP: a detector, two clock buffers and the wire")
+        lines.append("* t0 and t8 loaded as in the IP: a detector, two clock buffers, the pfd's input pair and the wire")
         for tap, enable, wire in ((0, "0", "1f"), (8, "vdd", "4f")):
             lines += [f"xdet{tap} vdd 0 t{tap} {enable} p{tap} transition_detector",
                       f"cw_p{tap} p{tap} 0 {wire}",
                       f"xbuf{tap}a t{tap} 0 0 vdd vdd buf{tap}a sky130_fd_sc_hd__clkbuf_1",
                       f"xbuf{tap}b t{tap} 0 0 vdd vdd buf{tap}b sky130_fd_sc_hd__clkbuf_1",
+                      f"xpair{tap}_in_p pair{tap}_n t{tap} vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87"
+                      " pd=6.58 ps=6.58",
+                      f"xpair{tap}_in_n pair{tap}_n t{tap} 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435"
+                      " pd=3.58 ps=3.58",
+                      f"xpair{tap}_ck_p pair{tap} pair{tap}_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16"
+                      " pd=8.58 ps=8.58",
+                      f"xpair{tap}_ck_n pair{tap} pair{tap}_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58"
+                      " pd=4.58 ps=4.58",
+                      f"cw_pair{tap} pair{tap} 0 2f",
                       f"cw_buf{tap}a buf{tap}a 0 2f", f"cw_buf{tap}b buf{tap}b 0 2f",
                       f"cw_t{tap} t{tap} 0 8f"]
         return "\n".join(lines)

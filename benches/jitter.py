@@ -29,8 +29,9 @@ BOLTZMANN = 1.380649e-23
 EDGE = 70e-12
 SOURCE_OHMS = 100
 FIRST_EDGE = 1e-9
-# detector and two clkbuf_1 inputs with their wire; the stage nodes never see it
-TAP_LOAD = "16f"
+# detector, two clkbuf_1 inputs and the pfd's input pair (about 6 fF of gate, estimated) with
+# their wire; the stage nodes never see it
+TAP_LOAD = "22f"
 # 15 ps and cubic crossings read a 1 fC kick within about 5% of a 5 ps run, in half its time
 MAX_STEP = 15e-12
 

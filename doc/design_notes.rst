@@ -253,8 +253,21 @@ schematic with estimated wire loads.
        drivers, an up cascode on vctrl and L = 6 current sources. The
        offset bench gives −2.1, −3.1 and −0.9 ps nominal at tt, ss_hot and
        ff_cold, overlap 0.38 ns at ss_hot. Under mismatch the band is still
-       −48 to +35 ps at tt (offset bench, 10 samples, on 309ab34), so the
-       row static_phase_mismatch stays open.
+       −48 to +35 ps at tt (offset bench, 10 samples, on 309ab34).
+   * - delay_line, pfd
+     - The tap buffers' first inverter (0.42/0.15 n, 1.26/0.15 p) and the
+       pfd's clkbuf_1 inputs set that band: the kit gives a 0.42/0.15 nfet
+       about 55 mV of threshold σ.
+     - Attempt 3, landed: every tap buffer's first inverter at 1.5/0.15 n
+       and 3/0.15 p and its driver at 2/0.15 and 7/0.15, hand-sized
+       inverter pairs of the same first stage in place of the pfd's
+       clkbuf_1 inputs, and a copy of that pair plus one more clkbuf_1 on
+       every tap so that all nine taps carry the same load. The offset
+       bench's 3σ band is −24.2 to 23.0 ps at tt, −28.8 to 26.0 ps at
+       ss_hot and −18.8 to 18.1 ps at ff_cold (10 samples each). band_low
+       at ss_hot moved from 4.28 to 4.32 ns. The duty row did not gain:
+       43.80 to 57.34% over 10 samples at tt, since the TPL, clock buffer
+       and combiner paths now carry most of the spread.
    * - delay_line
      - An input dummy stage before stage 1 (review finding 14) delays t0
        by one stage against clk_logic, which comes from ref_buffer through

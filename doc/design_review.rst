@@ -174,8 +174,10 @@ bench that will cover it.
      - breaks static_phase
      - A fixed-seed mismatch run of charge_pump and pfd at the slow corner,
        whose 3-sigma error plus the nominal loop's error is held to 30 ps.
-     - Offset bench, row static_phase_mismatch: not yet covered (offset,
-       on the pending list).
+     - Offset bench, row static_phase_mismatch, 10 samples at tt, ss_hot
+       and ff_cold (``signoff sim`` runs with the tap buffers and pfd
+       inputs as landed): 3σ about the mean −24.2 to 23.0 ps, −28.8 to
+       26.0 ps and −18.8 to 18.1 ps.
    * - 14
      - With two starved inverters a stage, stage 8 drove only its tap
        buffer while stages 1 to 7 also drove the next stage, and the t0
@@ -189,8 +191,13 @@ bench that will cover it.
        ninth stage on the same bias loads stage 8 (its band setting does
        not change its input load).
      - Line bench: tap_interval_1_ps to tap_interval_8_ps, spread 6.4 ps at
-       tt, 12.2 ps at ss_hot and 9.3 ps at ff_cold. Duty rows: not yet
-       covered (duty).
+       tt, 12.2 ps at ss_hot and 9.3 ps at ff_cold, and the duty rows at
+       five corners. The ninth stage now sits on the line's band. The input
+       dummy stage was built and taken out again: it delays t0 by a stage
+       against clk_logic, and the phase sampler's long flag then fired
+       below one period (loop bench at tt and ss_hot, design notes), so
+       ref_buffer still drives stage 1 and the t0 buffer. That half of the
+       finding is open.
    * - 15
      - Kit flops in the PFD give 12 ps at tt and 21 ps at ss_hot of 3σ
        skew, and the static phase budget summed to 32.5 ps at ss_hot.
@@ -198,10 +205,9 @@ bench that will cover it.
      - Hand-sized PFD with four times the kit flop's area on the
        clock-to-output and reset paths, overlap held to 0.5 ns at the slow
        corner.
-     - Not yet met: the pfd as built uses two dfrtp_1 kit flops behind
-       clkbuf_1 tap buffers (pfd bench: overlap 0.34 ns at tt). The offset
-       bench that would show the skew is not built yet (on the pending
-       list).
+     - The pfd is hand-sized, with hand-sized input inverters in place of
+       clkbuf_1. pfd bench: overlap 0.38 ns at ss_hot. Offset bench at three
+       corners: see finding 13.
    * - 16
      - With almost no fixed stage delay, a = T/(N·R·C) = 0.25 at C = 2 pF,
        0.34 at ff_cold: 13.3 MHz against 12 MHz.
@@ -213,8 +219,10 @@ bench that will cover it.
        and 14.95 MHz. The plan's a = T/(N·R·C) does not hold: vctrl carries
        about 0.9 pF of converter gates and pump besides the capacitor, and
        2 to 3 ns of the line delay at ss_hot comes from the stages' fixed
-       inverters, so I·K spreads twice as far as R·C. The capacitor stays
-       at 2 pF and the row is open (design notes).
+       inverters, so I·K spreads twice as far as R·C. Wider switches in
+       delay_stage cut that fixed part to about 1.1 ns at every corner, and
+       1.5 pF then gives 7.89, 4.26 and 10.84 MHz (model bench, ``signoff
+       sim`` runs with the tap buffers as landed).
    * - 17
      - The combiner's own row allowed four times its share of the duty
        budget.
