@@ -217,9 +217,14 @@ Line bench at ss_cold
    101 ps. The other figures that the bench printed at ss_cold do not depend on
    tf8 and are shown above, but signoff holds no row to them.
 
-   The proposed fix is a stop time about 1 ns longer for each band's run at
-   vfast in benches/line.sp (``let tstop = 7.2e-9 + delay_fast[b+1]``),
-   followed by a rerun of the line bench at ss_cold.
+   The runs at vfast now stop 1 ns later (``let tstop = 7.2e-9 +
+   delay_fast[b+1]``). The line bench was run again at ss_cold on commit
+   ab2c339 of main, which also has the input dummy stage taken out and the
+   tap buffers of the offset attempt 3 (``signoff sim sweeps/crossings.toml
+   line --corner ss_cold``): band_low 4.34 ns, band_high 14.09 ns,
+   band_overlap 1677 ps, band8_sampler_margin 2.07 ns and tap_high_gap
+   128 ps, every row met. The other benches and crossings were not run again
+   on that commit.
 
 Pump matching at ss_cold
    Above about 0.81 V the up current no longer follows the down current, so the
@@ -272,5 +277,5 @@ Not run
 The duty, offset, model, loop and logic benches and the flow were not run at
 the crossings. No mismatch sample was drawn, the skewed corners sf and fs were
 not crossed with supply or temperature, and nothing was simulated on an
-extracted layout. Each bench ran once at each crossing. No row is judged at
-ss_cold on the line bench until it is rerun.
+extracted layout. Each bench ran once at each crossing, and the line bench a
+second time at ss_cold.

@@ -224,9 +224,9 @@ schematic with estimated wire loads.
        the bias branches' switch copies to match. The fixed part is then
        1.12, 1.15 and 1.06 ns, and every band row is still met at five
        corners (line bench). With the new pump and 1.5 pF of loop
-       capacitor the model bench gives 7.97, 4.28 and 11.11 MHz at tt,
-       ss_hot and ff_cold (``signoff sim`` model runs of 38598fe), inside
-       4 to 12 MHz at all three. An intermediate 1.18 pF gave 5.61 MHz at
+       capacitor the model bench gives 8.04, 4.29 and 10.87 MHz at tt,
+       ss_hot and ff_cold (CI run of ab2c339), inside 4 to 12 MHz at all
+       three. An intermediate 1.18 pF gave 5.61 MHz at
        ss_hot but 14.81 MHz at ff_cold.
    * - delay_line, edge_combiner
      - Under mismatch (duty bench, 10 samples at tt, private run) the tap
@@ -266,8 +266,8 @@ schematic with estimated wire loads.
        bench's 3σ band is −24.2 to 23.0 ps at tt, −28.8 to 26.0 ps at
        ss_hot and −18.8 to 18.1 ps at ff_cold (10 samples each). band_low
        at ss_hot moved from 4.28 to 4.32 ns. The duty row did not gain:
-       43.80 to 57.34% over 10 samples at tt, since the TPL, clock buffer
-       and combiner paths now carry most of the spread.
+       43.80 to 57.32% over 10 samples at tt (CI run of ab2c339), since the
+       TPL, clock buffer and combiner paths now carry most of the spread.
    * - delay_line
      - An input dummy stage before stage 1 (review finding 14) delays t0
        by one stage against clk_logic, which comes from ref_buffer through

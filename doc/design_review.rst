@@ -175,9 +175,8 @@ bench that will cover it.
      - A fixed-seed mismatch run of charge_pump and pfd at the slow corner,
        whose 3-sigma error plus the nominal loop's error is held to 30 ps.
      - Offset bench, row static_phase_mismatch, 10 samples at tt, ss_hot
-       and ff_cold (``signoff sim`` runs with the tap buffers and pfd
-       inputs as landed): 3σ about the mean −24.2 to 23.0 ps, −28.8 to
-       26.0 ps and −18.8 to 18.1 ps.
+       and ff_cold (CI run of ab2c339): 3σ about the mean −24.2 to 23.0 ps,
+       −28.8 to 26.0 ps and −18.8 to 18.1 ps.
    * - 14
      - With two starved inverters a stage, stage 8 drove only its tap
        buffer while stages 1 to 7 also drove the next stage, and the t0
@@ -221,8 +220,8 @@ bench that will cover it.
        2 to 3 ns of the line delay at ss_hot comes from the stages' fixed
        inverters, so I·K spreads twice as far as R·C. Wider switches in
        delay_stage cut that fixed part to about 1.1 ns at every corner, and
-       1.5 pF then gives 7.89, 4.26 and 10.84 MHz (model bench, ``signoff
-       sim`` runs with the tap buffers as landed).
+       1.5 pF then gives 8.04, 4.29 and 10.87 MHz (model bench, CI run of
+       ab2c339).
    * - 17
      - The combiner's own row allowed four times its share of the duty
        budget.

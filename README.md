@@ -15,23 +15,23 @@ bias (beta multiplier) ─► cp_opamp (pump replica and dummy buffers)
 
 ## Results
 
-Every figure below comes from the last CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit 764f256 with an empty HOME, `signoff run signoff/guisca.toml`, SIGNOFF OPEN). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads; "model" figures come from the model fed by block simulations on the schematic at the same corner. No layout is extracted yet. Rows not met are on signoff/pending with their reasons.
+Every figure below comes from the CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit ab2c339 with an empty HOME, `signoff run signoff/guisca.toml`, SIGNOFF OPEN, exit 0). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads; "model" figures come from the model fed by block simulations on the schematic at the same corner. No layout is extracted yet. Rows not met are on signoff/pending with their reasons.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| band_low | at most 4.55 ns | schematic | 3.23 ns | 4.40 ns | 2.33 ns | met |
-| band_high | at least 5.56 ns | schematic | 8.98 ns | 12.78 ns | 5.98 ns | met |
-| band_overlap | at least 1 ps | schematic | 934 ps | 1000 ps | 734 ps | met |
-| bandwidth | 4 to 12 MHz | model | 6.34 MHz | 2.66 MHz | 8.39 MHz | missed at ss_hot, pending |
-| lock_time | at most 4 µs | model | 1.05 µs | 1.04 µs | 1.10 µs | met |
-| ratio_settle | at most 2 cycles | model | 1.62 | 1.67 | 1.59 | met |
-| random_jitter (estimate) | at most 10 ps | model | 2.16 ps | 2.27 ps | 2.79 ps | met |
+| band_low | at most 4.55 ns | schematic | 3.27 ns | 4.32 ns | 2.48 ns | met |
+| band_high | at least 5.56 ns | schematic | 9.41 ns | 13.14 ns | 6.35 ns | met |
+| band_overlap | at least 1 ps | schematic | 1225 ps | 1449 ps | 948 ps | met |
+| bandwidth | 4 to 12 MHz | model | 8.04 MHz | 4.29 MHz | 10.87 MHz | met |
+| lock_time | at most 4 µs | model | 1.02 µs | 1.04 µs | 1.09 µs | met |
+| ratio_settle | at most 2 cycles | model | 1.62 | 1.65 | 1.59 | met |
+| random_jitter (estimate) | at most 10 ps | model | 2.24 ps | 2.40 ps | 2.75 ps | met |
 | lock_tt, lock | locked | schematic | 1 | 1 | 1 | met |
-| static_phase | at most 30 ps | schematic | 28.5 ps | 12.3 ps | 19.6 ps | met |
-| static_phase_mismatch | at most 30 ps | | | | | pending, offset bench not built |
-| power | at most 8 mW | schematic | 5.15 mW | | | met |
-| model_agreement | at most 20% | model and schematic | 19.1% | 50.1% | 23.1% | missed at ss_hot and ff_cold, pending |
-| deterministic_jitter, stretch | at most 40 ps | schematic | 42.2 ps | 46.7 ps | 32.4 ps | printed, gates nothing |
+| static_phase | at most 30 ps | schematic | 2.9 ps | 11.1 ps | 2.0 ps | met |
+| static_phase_mismatch, 10 samples, 3σ about the mean | at most 30 ps | schematic | −24.2 to 23.0 ps | −28.8 to 26.0 ps | −18.8 to 18.1 ps | met |
+| power | at most 8 mW | schematic | 5.60 mW | | | met |
+| model_agreement | at most 20% | model and schematic | 21.6% | 73.4% | 41.7% | missed, pending |
+| deterministic_jitter, stretch | at most 40 ps | schematic | 32.2 ps | 24.6 ps | 19.5 ps | printed, gates nothing |
 | logic_failures, logic_cases | 0, at least 7 | model around guisca_ctrl | 0, 14 | | | met |
 | flow rows, total_power_mw | | | | | | pending, flow not built |
 
@@ -39,25 +39,33 @@ The duty rows and the project's own rows run at five corners:
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| duty_800_corners, worst 800 MHz cycle, line 30 ps long, worse TPL state | 46% to 54% | 51.6% | 51.7% | 48.4% | 48.4% | 51.9% |
-| duty_800, the same over 10 mismatch samples at tt, 3σ about the mean | 46% to 54% | 46.3% to 57.1% (missed, pending) | | | | |
-| band8_sampler_margin, tap 8's high time left at t0 + 150 ps, worst band the search visits, 45% reference | at least 0 ns | 1.83 ns | 2.05 ns | 0.33 ns | 1.87 ns | 1.81 ns |
+| duty_800_corners, worst 800 MHz cycle, line 30 ps long, worse TPL state | 46% to 54% | 51.5% | 51.8% | 48.4% | 48.4% | 51.9% |
+| duty_800, the same over 10 mismatch samples at tt, 3σ about the mean | 46% to 54% | 43.8% to 57.3% (missed, pending) | | | | |
+| band8_sampler_margin, tap 8's high time left at t0 + 150 ps, worst band the search visits, 45% reference | at least 0 ns | 1.92 ns | 2.04 ns | 0.48 ns | 1.91 ns | 1.98 ns |
 | combiner_duty_tpl_states, worst 800 MHz cycle from both TPL states, taps 30 ps long | 46% to 54% | 51.3% | 51.3% | 51.3% | 48.6% | 51.5% |
-| tap_high_gap, largest gap between a tap's high time and t0's, every band at vfast | at most 250 ps | 44.7 ps | 64.3 ps | 29.9 ps | 44.2 ps | 37.2 ps |
+| tap_high_gap, largest gap between a tap's high time and t0's, every band at vfast | at most 250 ps | 60.6 ps | 88.7 ps | 44.7 ps | 69.8 ps | 76.8 ps |
 
-The static phase figure at tt is close to its limit. The loop settles with t8 about 26 ps late at tt, because the pump's switching transients put more charge down than up in each reset overlap (see the design notes). The bandwidth is missed at ss_hot because part of the stage delay does not follow the line current there; a fix of the stage's switches is on the branch stage-switches and has not run through the loop yet (design notes).
+The model and the transistors agree on the decay from the start 300 ps short (20.3 against 20.6 ns at tt, 37.0 against 35.3 ns at ss_hot, 14.9 against 15.8 ns at ff_cold) but not on the decay after the 50 ps period step (29.7 against 37.9 ns, 72.9 against 42.0 ns, 20.6 against 35.4 ns), and the cause is not found yet. The static phase row under mismatch holds with 1.2 ps to spare at ss_hot, where the pump's switch pair, its dummy buffers and the pfd's reset devices now set most of the spread. The duty row under mismatch is set mostly by the TPL, clock buffer and combiner paths (design notes).
 
 ![lock transient at tt](doc/lock_tt.png)
 
 The plot is the tt run above (benches/plot_lock.py on its lock_trace.txt; make loop-tt makes the same plot from a fresh run): t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl. The reference period shortens by 50 ps after the 20 held cycles.
 
-CPU time of the command benches in the same run, beside the other benches on 8 cores (the whole sign-off took 41.5 minutes, against the architecture's 30):
+CPU time of the command benches in the same run, beside the other benches on 8 cores (the sign-off took 53 minutes for the rows and 21 for the faults, against the architecture's 30; one line bench started by hand ran beside it for its first 14 minutes):
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, closed loop and the model's decay beside it | 25.4 min | 23.8 min | 29.2 min |
-| model, block simulations (within it) | 6.1 min (4.4) | 6.0 min (4.4) | 8.1 min (6.3) |
+| loop, closed loop and the model's decay beside it | 31.3 min | 28.7 min | 38.1 min |
+| model, block simulations (within it) | 5.5 min (4.4) | 5.4 min (4.3) | 7.2 min (5.8) |
 | logic, no corner | 5 s | | |
+
+The planted faults, each a patch applied to a copy, were all caught in the same run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| logic_ignores_long | the band search reads late and ignores long | logic_failures |
+| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth at ff_cold |
+| t8_buffer_on_dummy | the t8 tap buffer on the output dummy stage, so t0 to t8 spans nine stages | band_low at ss_hot |
 
 ## Operation
 
@@ -99,7 +107,7 @@ While the transistors run, the bench measures the model's parameters at the same
 | static_phase_ps | magnitude of the mean of t8 minus t0 over the held cycles |
 | power_mw | mean power from the IP's own supply over the held cycles |
 | dj_pp_ps | spread of clk_out's periods over the held cycles |
-| agreement_pct | the time constants of the decay of t8 minus t0, from the start and after the period step, each less the mean of the held cycles and fitted over the cycles above 5 ps, in the model against the transistors; the worse difference in percent of the transistors' |
+| agreement_pct | the time constants of the decay of t8 minus t0, from the start and after the period step, each less the mean of the held cycles and fitted over the cycles above 5 ps up to the first change of sign, in the model against the transistors; the worse difference in percent of the transistors' |
 
 The transient uses trap integration with a 12.5 ps maximum step, 100 steps an output cycle. Over the first two cycles this step puts t8 about 5 ps later than a 3.125 ps step does, so the phase figures carry about 5 ps of integration error.
 
