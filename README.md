@@ -63,9 +63,9 @@ The planted faults, each a patch applied to a copy, were all caught in the same 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| logic_ignores_long | the band search reads late and ignores long | logic_failures |
-| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth at ff_cold |
-| t8_buffer_on_dummy | the t8 tap buffer on the output dummy stage, so t0 to t8 spans nine stages | band_low at ss_hot |
+| logic_ignores_long | the band search reads late and ignores long | logic_failures, 2 failures |
+| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 17.1 MHz at ff_cold |
+| t8_buffer_on_dummy | the t8 tap buffer on the output dummy stage, so t0 to t8 spans nine stages | band_low, 4.82 ns at ss_hot |
 
 ## Operation
 
