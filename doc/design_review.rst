@@ -65,11 +65,13 @@ bench that will cover it.
      - Band 0 near 0.64 and band 15 near 1.16 periods at vfast at typical, a
        tuning ratio of 1.4 to 1.8, and pump matching up to vhi = vfast + 0.1 V.
      - Line bench rows band_low, band_high and band_overlap, met at tt,
-       ss_hot and ff_cold (CI sign-off run). The line delay's tuning ratio
-       is 1.29 to 1.51 over bands and corners, below the plan's 1.4 at its
-       low end, while the current ratio is 1.79 at tt (linebias bench); the
-       least overlap is still 734 ps. Pump matching over the window: see 5.
-       The drift case in the model: not yet covered (model).
+       ss_hot and ff_cold (CI run of ab2c339: band_low 4.32 ns at ss_hot,
+       least overlap 948 ps at ff_cold) and at the four crossings (make
+       crossings on 309ab34, the line again at ss_cold on ab2c339: 4.34
+       ns). The tuning ratio is 1.30 at its lowest (ss_low_rc), below the
+       plan's 1.4. Pump matching up to vhi fails at ss_cold above 0.80 V
+       (crossings record, listed as crossing_pump_match). The drift case in
+       the model: not yet covered (model).
    * - 5
      - The PFD reset overlap is the NAND and the flop's reset to Q, 0.42 ns at
        typical and up to 0.8 ns at the slow corner, so 2% pump mismatch gives
