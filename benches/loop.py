@@ -260,8 +260,8 @@ def decay_constants(errors, step_index, held):
     """Time constants of the decay from the start and after the period step.
 
     errors holds one error a reference cycle; the mean over the held cycles, the
-    settled offset, is taken off before each fit. The line bias's slow settling makes the
-    transistor loop overshoot by about a tenth at tt, so each fit covers the first swing.
+    settled offset, is taken off before each fit. The transistor loop overshoots by about a
+    tenth at tt, so each fit covers the first swing.
     """
     errors = np.asarray(errors, dtype=float)
     offset = float(np.mean(errors[held]))

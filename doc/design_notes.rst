@@ -298,6 +298,15 @@ schematic with estimated wire loads.
        against 11.46 MHz, model bench runs on the version with the input
        dummy stage, before it was taken out). A loop
        that rings still ends the model bench with an error, not a figure.
+   * - loop bench
+     - With 1.5 pF the transistor loop at tt overshot: the error went from
+       −308 ps through zero to +30 ps and back to −6 ps before the period
+       step, so the decay fit stopped the bench ("the error changes sign
+       within the fitted cycles") and no row at tt had a figure (loop bench
+       run on 38598fe). The cause of the overshoot is not found; the
+       model's own decay did not change sign above 5 ps.
+     - Each decay is fitted from its first cycle above 5 ps up to the first
+       change of sign, in the model and the transistors alike.
    * - charge_pump
      - At ss_cold (make crossings) up and down currents part by 11.9% at
        0.85 V, inside that corner's window of 0.54 to 0.88 V. The up
