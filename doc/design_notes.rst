@@ -304,7 +304,7 @@ schematic with estimated wire loads.
        step, so the decay fit stopped the bench ("the error changes sign
        within the fitted cycles") and no row at tt had a figure (loop bench
        run on 38598fe). The cause of the overshoot is not found; the
-       model's own decay did not change sign above 5 ps.
+       model bench's decay at tt did not change sign above 5 ps.
      - Each decay is fitted from its first cycle above 5 ps up to the first
        change of sign, in the model and the transistors alike.
    * - charge_pump
