@@ -32,6 +32,8 @@ FIRST_EDGE = 1e-9
 # detector, two clkbuf_1 inputs and the pfd's input pair (about 6 fF of gate, estimated) with
 # their wire; the stage nodes never see it
 TAP_LOAD = "22f"
+# the line input and the stage outputs, in order
+STAGE_INPUTS = ["v(ref_line)"] + [f"v(xline.n{stage})" for stage in range(1, STAGES + 1)]
 # 15 ps and cubic crossings read a 1 fC kick within about 5% of a 5 ps run, in half its time
 MAX_STEP = 15e-12
 
@@ -457,7 +459,7 @@ class Simulator:
         self.load(name, lines)
 
     def line_run(self, name, edges, tail=1.3):
-        probes = ["v(ref_line)"] + [f"v(xline.n{stage})" for stage in range(1, STAGES + 1)]
+        probes = list(STAGE_INPUTS)
         probes += [f"v(xline.xs{MEASURED_STAGE}.{node})" for node in NODES if node != "out"]
         probes += ["v(vbn)", "v(vbp)"]
         self.command("save " + " ".join(probes))
@@ -468,7 +470,7 @@ class Simulator:
     def stage_inputs(self, data, edges):
         """Rising crossings of ref_line and n1 to n8, one row an edge."""
         rows = []
-        for probe in ["v(ref_line)"] + [f"v(xline.n{stage})" for stage in range(1, STAGES + 1)]:
+        for probe in STAGE_INPUTS:
             found = crossings_cubic(data["time"], data[probe], self.vdd / 2, "rise")
             if len(found) < edges:
                 raise JitterError(f"{probe} rose {len(found)} times, {edges} expected")

@@ -2,7 +2,7 @@
 
 * tap buffers
 * Hand-sized in place of a kit clkbuf_1, whose 0.52 um nfets carry about 42 mV of threshold
-* mismatch. guisca_analog puts a copy of the first inverter on every other tap.
+* mismatch. guisca_analog puts a copy of this pair on t1 to t7.
 xref_in_p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the tap buffer's first inverter
 xref_in_n ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the tap buffer's first inverter
 xref_ck_p ck_up ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rising clock edge, 4x kit area
