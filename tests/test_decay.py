@@ -166,3 +166,47 @@ class Settling(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OwnFinalValue(unittest.TestCase):
+    def test_offset_exponential(self):
+        tau = -PERIOD / math.log(0.82)
+        errors = [12e-12 - 50e-12 * 0.82 ** n for n in range(30)]
+        fit = decay.settling(errors, PERIOD)
+        self.assertAlmostEqual(fit.tau / tau, 1, delta=0.02)
+        self.assertAlmostEqual(fit.final, 12e-12, delta=0.2e-12)
+        self.assertAlmostEqual(fit.amplitude, -50e-12, delta=1e-12)
+
+    def test_noise_and_factor_of_two(self):
+        rng = np.random.default_rng(5)
+        slow = [-4e-12 + 60e-12 * 0.9 ** n + rng.normal(0, 0.3e-12) for n in range(60)]
+        fast = [-4e-12 + 60e-12 * 0.9 ** (2 * n) + rng.normal(0, 0.3e-12) for n in range(60)]
+        ratio = decay.settling(slow, PERIOD).tau / decay.settling(fast, PERIOD).tau
+        self.assertAlmostEqual(ratio, 2, delta=0.1)
+
+    def test_skip(self):
+        errors = [80e-12, -30e-12] + [3e-12 + 40e-12 * 0.8 ** n for n in range(30)]
+        fit = decay.settling(errors, PERIOD, skip=2)
+        self.assertAlmostEqual(fit.tau / (-PERIOD / math.log(0.8)), 1, delta=0.02)
+        with self.assertRaises(decay.DecayError):
+            decay.settling(errors, PERIOD)
+
+    def test_short_record_fails(self):
+        errors = [50e-12 * 0.9 ** n for n in range(20)]
+        with self.assertRaises(decay.DecayError):
+            decay.settling(errors, PERIOD)
+        decay.settling(errors + [50e-12 * 0.9 ** n for n in range(20, 40)], PERIOD)
+
+    def test_ringing_fails(self):
+        errors = [50e-12 * 0.85 ** n * math.cos(0.6 * n) for n in range(40)]
+        with self.assertRaises(decay.DecayError):
+            decay.settling(errors, PERIOD)
+
+    def test_garbled(self):
+        for errors in ("1 2 3", [1e-12] * 5 + [float("nan")] + [1e-12] * 10, [1e-12, "x"] * 8, None):
+            with self.assertRaises(decay.DecayError):
+                decay.settling(errors, PERIOD)
+        with self.assertRaises(decay.DecayError):
+            decay.settling([50e-12 * 0.9 ** n for n in range(40)], -PERIOD)
+        with self.assertRaises(decay.DecayError):
+            decay.settling([50e-12 * 0.9 ** n for n in range(40)], PERIOD, skip=-1)
