@@ -497,7 +497,7 @@ class Blocks:
         self.loaded = None
         self.runs = 0
         self.fast_delays, self.fast_gaps = {}, {}
-        self.columns, self.checks, self.lags = {}, {}, {}
+        self.columns, self.checks, self.lags, self.cloops = {}, {}, {}, {}
 
     def close(self):
         self.session.close()
@@ -531,15 +531,16 @@ class Blocks:
 
     # vctrl node: vfast, vlo, pump currents and loop capacitance
 
-    def vctrl_node(self, force, line=False):
+    def vctrl_node(self, force, line=False, band=0):
         vdd = self.vdd
+        levels = band_levels(band, vdd)
         body = "\n".join([
             "xbias vdd 0 nbias pbias bias",
             *force,
             "xlinebias vdd 0 vctrl vfast vbn vbp icp_n_line icp_p line_bias",
             "vsense icp_n_line icp_n 0",
             "xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump",
-            "xfilter vdd 0 vctrl hold vfast loop_filter",
+            "xfilter vdd 0 vctrl hold vfast b3 loop_filter",
             "vhold hold 0 0",
             "vup up_source 0 dc 0", f"vupb upb_source 0 dc {vdd}",
             "vdn dn_source 0 dc 0", f"vdnb dnb_source 0 dc {vdd}",
@@ -549,10 +550,11 @@ class Blocks:
         ])
         if line:
             # the line at rest loads vbn and vbp, which move with vctrl after a charge
-            body += "\n" + "\n".join(["vin line_in 0 0"] + [f"vb{bit} b{bit} 0 0" for bit in range(4)] + [
+            body += "\n" + "\n".join(["vin line_in 0 0"] + [f"vb{bit} b{bit} 0 {levels[bit]:g}" for bit in range(4)] + [
                 "xline vdd 0 line_in t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line"])
         else:
             body += "\n* the gates of the line's current sources\ncvbn vbn 0 100f\ncvbp vbp 0 100f"
+            body += f"\nvb3 b3 0 {levels[3]:g}"
         return body
 
     def control_range(self):
@@ -602,15 +604,16 @@ class Blocks:
             self.alter(source, level)
         return currents["iup"], currents["idn"]
 
-    def loop_capacitance(self, vfast, current):
-        """Charge of a 1 ns pulse of the pump current over the vctrl step one period later."""
+    def loop_capacitance(self, vfast, current, band):
+        """Charge of a 1 ns pulse of the pump current over the vctrl step one period later, with
+        the band's loop capacitor units."""
         # vctrl is held only through a large resistor, which moves it by 0.02% of the step
         # over the run
         self.load("charge", self.vctrl_node([
             f"vforce vforce_node 0 dc {vfast:.6f}",
             f"rforce vforce_node vctrl {BIAS_OHMS:g}",
             f"icharge 0 vctrl pulse(0 {current:.6e} {CHARGE_START:.6e} {CHARGE_EDGE:.2e} {CHARGE_EDGE:.2e}"
-            f" {CHARGE_WIDTH:.6e} 1)"], line=True), levels=1)
+            f" {CHARGE_WIDTH:.6e} 1)"], line=True, band=band), levels=1)
         probes = ["v(vctrl)"]
         data = self.transient(CHARGE_START + CHARGE_WIDTH + 2 * PERIOD, probes, step=50e-12)
         before = float(np.interp(CHARGE_START - 0.1e-9, data["time"], data["v(vctrl)"]))
@@ -621,7 +624,7 @@ class Blocks:
             if not after - before > 0:
                 raise BlockError("vctrl did not rise with the charge")
             steps[periods] = charge / (after - before)
-        self.log.append(f"loop capacitance {steps[1] * 1e12:.3f} pF one period after the charge,"
+        self.log.append(f"loop capacitance in band {band} {steps[1] * 1e12:.3f} pF one period after the charge,"
                         f" {steps[2] * 1e12:.3f} pF two periods after")
         return steps[1]
 
@@ -850,7 +853,7 @@ class Blocks:
         vfast, vlo = self.control_range()
         up_fast, down_fast = self.pump_currents([vfast])
         self.log.append(f"pump at vfast: up {up_fast[0] * 1e6:.3f} uA, down {down_fast[0] * 1e6:.3f} uA")
-        cloop = self.loop_capacitance(vfast, float(up_fast[0]))
+        self.pump_fast = float(up_fast[0])
         overlap, release = self.pfd(vfast)
         self.log.append(f"pfd: overlap {overlap * 1e12:.1f} ps, release {release * 1e12:.1f} ps after ref")
         sides = self.window()
@@ -873,7 +876,7 @@ class Blocks:
         ip = self.ip(vfast, predicted, float(delays_fast[predicted]))
         base = Parameters(vdd=self.vdd, vfast=vfast, vlo=vlo, vctrl=None, delay=None, measured=None,
                           high_gap=None, gap_measured=None, kept_band=None, check_band=None, iup=None, idn=None,
-                          cloop=cloop, overlap=overlap, window=window, release=release, **ip)
+                          cloop=None, overlap=overlap, window=window, release=release, **ip)
         return self.keep(base, predicted if band is None else band)
 
     def keep(self, parameters, band):
@@ -950,6 +953,10 @@ class Blocks:
             self.lags[band, at] = self.line_lag(band, at, self.estimate(column, at), gain)
         line_lag, line_slow_lag, line_slow_share = self.lags[band, at]
 
+        # band bit 3 switches a loop capacitor unit
+        if band >> 3 not in self.cloops:
+            self.cloops[band >> 3] = self.loop_capacitance(vfast, self.pump_fast, band)
+
         iup, idn = self.pump_currents(points)
         mismatch = np.max(np.abs(iup - idn) / (iup + idn) * 2)
         self.log.append(f"pump: up {iup[0] * 1e6:.2f} to {iup[-1] * 1e6:.2f} uA over the points, worst mismatch"
@@ -957,6 +964,7 @@ class Blocks:
         gap_measured = np.array([each in self.fast_gaps for each in range(BANDS)])
         return dataclasses.replace(parameters, vctrl=points, delay=delay, measured=measured, high_gap=gaps_fast,
                                    gap_measured=gap_measured, kept_band=band, check_band=other, iup=iup, idn=idn,
+                                   cloop=self.cloops[band >> 3],
                                    line_lag=line_lag, line_slow_lag=line_slow_lag, line_slow_share=line_slow_share)
 
     @staticmethod

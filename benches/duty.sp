@@ -14,7 +14,7 @@ xdiv vdd 0 ref_div clk_logic tspc_div2
 xlbias vdd 0 vctrl vfast vbn vbp icp_n icp_p line_bias
 xpump_p icp_p icp_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74
 xpump_n icp_n icp_n 0 0 sky130_fd_pr__nfet_01v8 w=60 l=3 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-xfilter vdd 0 vctrl hold vfast loop_filter
+xfilter vdd 0 vctrl hold vfast b3 loop_filter
 vhold hold 0 0
 vset vctrl 0 0.75
 

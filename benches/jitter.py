@@ -510,7 +510,7 @@ class Simulator:
             "xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump",
             "vup up 0 dc 0", f"vupb upb 0 dc {self.vdd}", "vdn dn 0 dc 0", f"vdnb dnb 0 dc {self.vdd}",
             "vhold hold 0 dc 0",
-            "xfilter vdd 0 filter hold vfast loop_filter",
+            "xfilter vdd 0 filter hold vfast b3 loop_filter",
             "vfilter vctrl filter dc 0",
             f"edelay_n delay_n 0 vbn 0 {kn:.6e}",
             f"edelay_p delay delay_n vbp 0 {kp:.6e}",

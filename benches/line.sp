@@ -22,7 +22,7 @@ vpump_n pump_n 0 0
 xpump_n icp_n icp_n pump_n pump_n sky130_fd_pr__nfet_01v8 w=60 l=3 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 
 * loop filter (hold high ties vctrl to vfast), and the 0 V and set levels for vctrl
-xfilter vdd 0 vctrl hold vfast loop_filter
+xfilter vdd 0 vctrl hold vfast b3 loop_filter
 vhold hold_src 0 {vdd}
 rhold hold_src hold 10k
 rlow vctrl 0 1e12

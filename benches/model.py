@@ -12,8 +12,11 @@ import decay  # noqa: E402
 import modelsim  # noqa: E402
 
 PERIOD = 5e-9
-SHORT = 300e-12
-DECAY_CYCLES = 160
+# small-signal decay: a 50 ps period step once the model sits at the lock point
+PERIOD_STEP = 50e-12
+STEP_AT = 10
+AFTER_STEP_CYCLES = 60
+STEP_SKIP = 2
 DUTIES = (0.45, 0.5)
 LOCK_LIMIT_US = 10
 RATIO_CHANGES = ((1, 2), (1, 4), (2, 1), (2, 4), (4, 1), (4, 2))
@@ -61,6 +64,17 @@ def lock_point(parameters, band):
     gain = (delays[index + 1] - delays[index]) / (points[index + 1] - points[index])
     current = 0.5 * (np.interp(vctrl, points, parameters.iup) + np.interp(vctrl, points, parameters.idn))
     return float(vctrl), float(gain), float(current)
+
+
+def step_decay(path, band, vctrl, simulator=None):
+    """Decay of the model's phase error after the reference period shortens by 50 ps, from
+    the lock point, fitted with its own final value."""
+    run = modelsim.decay(path, band, vctrl, PERIOD, STEP_AT + AFTER_STEP_CYCLES, period_step_at=STEP_AT,
+                         new_period=PERIOD - PERIOD_STEP, simulator=simulator)
+    short = np.flatnonzero(run.period < PERIOD - PERIOD_STEP / 2)
+    if not len(short):
+        raise ModelBenchError("no reference period step in the model's record")
+    return decay.settling(run.error[short[0]:], PERIOD - PERIOD_STEP, skip=STEP_SKIP)
 
 
 def random_jitter(folder, header, netlist, vdd, parameters, band, bw_hz, log):
@@ -113,14 +127,13 @@ def main():
             log.append(f"lock at {duty * 100:.0f}% duty: {reset.lock_time * 1e6:.3f} us in band {reset.band}")
         figures["lock_us"] = max(reset.lock_time for reset in resets.values()) * 1e6
 
-        # decay from the line 300 ps short
-        start = parameters.vctrl_for(band, PERIOD - SHORT)
-        run = modelsim.decay(path, band, start, PERIOD, DECAY_CYCLES, simulator=simulator)
-        tau = decay.time_constant(run.error, PERIOD)
-        first, last = decay.fitted_span(run.error)
-        log.append(f"decay from vctrl {start:.4f} V: error {run.error[0] * 1e12:.1f} ps, fitted over cycles"
-                   f" {first} to {last}, tau {tau * 1e9:.2f} ns")
-        figures["bw_mhz"] = decay.bandwidth(tau) / 1e6
+        # decay after a period step at the lock point
+        vctrl, _, _ = lock_point(parameters, band)
+        step = step_decay(path, band, vctrl, simulator)
+        log.append(f"period step at vctrl {vctrl:.4f} V: error {step.final * 1e12:.2f} ps settled,"
+                   f" {step.amplitude * 1e12:.1f} ps amplitude, tau {step.tau * 1e9:.2f} ns over {step.cycles}"
+                   f" cycles, {step.residual * 100:.2f}% rms residual")
+        figures["bw_mhz"] = decay.bandwidth(step.tau) / 1e6
 
         # ratio changes at both write cycles
         worst = None

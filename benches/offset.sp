@@ -67,7 +67,7 @@ cpbias pbias 0 2f
 xline_bias vdd 0 vctrl vfast vbn vbp icp_n icp_line line_bias
 vicp icp_p icp_line 0
 xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump
-xfilter vdd 0 vctrl 0 vfast loop_filter
+xfilter vdd 0 vctrl 0 vfast 0 loop_filter
 vlock vctrl 0 {vlock}
 cvfast vfast 0 20f
 cvbn vbn 0 80f

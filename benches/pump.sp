@@ -106,7 +106,7 @@ vfast_src fast_src 0 0.9
 rfast fast_src fast 10k
 vhold hold_src 0 pulse(0 {vdd} 20n 80p 80p 1u 2u)
 rhold hold_src hold 2k
-xfilter vdd 0 vctrl_filter hold fast loop_filter
+xfilter vdd 0 vctrl_filter hold fast 0 loop_filter
 cline_load vctrl_filter 0 50f
 .ic v(vctrl_filter)=0
 
@@ -115,9 +115,9 @@ vfast_leak fast_leak_src 0 0.9
 rfast_leak fast_leak_src fast_leak 10k
 rhold_leak 0 hold_leak 2k
 vleak_low leak_low 0 0.35
-xfilter_low vdd 0 leak_low hold_leak fast_leak loop_filter
+xfilter_low vdd 0 leak_low hold_leak fast_leak 0 loop_filter
 vleak_high leak_high 0 1.0
-xfilter_high vdd 0 leak_high hold_leak fast_leak loop_filter
+xfilter_high vdd 0 leak_high hold_leak fast_leak 0 loop_filter
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ xlbias vdd vss vctrl vfast vbn vbp icp_n icp_p line_bias
 xbias vdd vss nbias pbias bias
 xpfd vdd vss t0 t8 hold up upb dn dnb pfd
 xcp vdd vss up upb dn dnb vctrl icp_n icp_p nbias charge_pump
-xlf vdd vss vctrl hold vfast loop_filter
+xlf vdd vss vctrl hold vfast b3 loop_filter
 
 * logic clock and decisions
 xdiv vdd vss ref_div clk_logic tspc_div2

@@ -1,10 +1,14 @@
-.subckt loop_filter vdd vss vctrl hold vfast
+.subckt loop_filter vdd vss vctrl hold vfast b3
 
-* loop capacitor, three 0.5 pf units
-* The converter gates in line_bias add 0.67 to 0.87 pf on vctrl.
-xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf; 1.5 pf in all puts the bandwidth inside 4 to 12 mhz at ss_hot and ff_cold
+* loop capacitor
+* The converter gates in line_bias add 0.86 to 0.98 pf on vctrl. The loop gain goes as
+* 1/(R C), and the band search lands low at the slow corner and high at the fast one, since the
+* line's delay at vfast goes as R C as well. Band bit 3 therefore adds a third unit, which
+* narrows the spread of the bandwidth over corners.
+xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ copy of xc1
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ copy of xc1
+xc3 vctrl band_plate sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pf on bands 8 to 15
+xn3 band_plate b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.3 kohm, 0.1 ns with xc3
 
 * hold switch
 xn1 hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold_b inverter, minimum n
@@ -16,4 +20,6 @@ cw_vctrl vctrl vss 5f
 cw_hold hold vss 1f
 cw_hold_b hold_b vss 1f
 cw_vfast vfast vss 2f
+cw_band_plate band_plate vss 2f
+cw_b3 b3 vss 1f
 .ends
