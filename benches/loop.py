@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import os
 import resource
 import pathlib
@@ -21,10 +22,20 @@ LOAD = "200f"
 LOCK_WINDOW = 50e-12
 SHORT = 300e-12
 PERIOD_STEP = 50e-12
-SETTLE_CYCLES = 25
+
+# start run: from 300 ps short until the error's trend over the last cycles is under 0.2 ps a
+# cycle, then the held cycles
+START_CYCLES = 56
 HELD_CYCLES = 20
-AFTER_STEP_CYCLES = 6
-STEP_AT = SETTLE_CYCLES + HELD_CYCLES + 1
+TREND_CYCLES = 8
+TREND_LIMIT = 0.2e-12
+
+# step run: from the lock point, the period step, and three time constants of the slowest
+# corner after it
+LOCK_CYCLES = 5
+AFTER_STEP_CYCLES = 26
+STEP_AT = LOCK_CYCLES + 1
+STEP_SKIP = 2
 # The sampler registers a decision on the t0 edge after the one it judges, and the first
 # edge through the line starts from rest, so the decision on the second edge is read,
 # after the fourth t0 edge and its flop's clock to output.
@@ -125,7 +136,8 @@ class Bench:
         return np.array(delays)
 
     def line_session(self):
-        """Band search and vctrl preset, on the IP with vctrl forced from the bench."""
+        """Band search, then the vctrl presets 300 ps short and at the lock point, on the IP with
+        vctrl forced from the bench."""
         body = "\n".join([self.reference(int(np.ceil(max(SEARCH_CYCLES, PRESET_CYCLES))) + 1), self.logic(0, X1_TAPS),
                           "vforce xdut.vctrl 0 dc 0"])
         deck = self.deck("line", body)
@@ -135,10 +147,14 @@ class Bench:
                 session.command(command)
             vfast = session.value("xdut.vfast")
             band, delay = self.search(session, vfast)
-            vctrl, gain = self.preset(session, band, vfast, delay)
+            seed = [(vfast, delay)] if delay is not None else []
+            if not seed:
+                seed = [(vfast, self.second_delay(session, band, vfast, "preset_fast"))]
+            short, gain, points = self.preset(session, band, PERIOD - SHORT, seed, "preset_short")
+            lock, _, _ = self.preset(session, band, PERIOD, points, "preset_lock")
         finally:
             session.close()
-        return band, vfast, vctrl, gain
+        return band, vfast, short, lock, gain
 
     def line_run(self, session, band, vctrl, cycles, name):
         for bit in range(4):
@@ -171,127 +187,168 @@ class Bench:
             raise BenchError("band 0 reads late at vfast: calibration would fail")
         return band, delays.get(band)
 
-    def preset(self, session, band, vfast, delay_at_vfast=None):
-        """vctrl that makes the line 300 ps short in the chosen band, by secant steps from vfast,
-        and the line gain there."""
-        target = PERIOD - SHORT
-        points = []
-        level = vfast
-        for run in range(PRESET_RUNS):
-            if run == 0 and delay_at_vfast is not None:
-                delay = delay_at_vfast
-            else:
-                delays = self.line_delays(self.line_run(session, band, level, PRESET_CYCLES, f"preset_{run}"))
-                if len(delays) < 2:
-                    raise BenchError(f"no second line delay at vctrl {level:.3f} V")
-                delay = delays[1, 1]
-            points.append((level, delay))
-            self.log.append(f"band {band:2d} at vctrl {level:.3f} V: line {delay * 1e9:.3f} ns")
-            if len(points) == 1:
-                level += float(np.clip((delay - target) / PRESET_GAIN_GUESS, -PRESET_MAX_STEP, PRESET_MAX_STEP))
-                continue
-            (v1, d1), (v2, d2) = points[-2:]
-            if d1 == d2:
-                raise BenchError(f"line delay does not move between vctrl {v1:.3f} and {v2:.3f} V")
-            gain = (d2 - d1) / (v2 - v1)
-            estimate = v2 + (target - d2) / gain
-            if abs(d2 - target) < PRESET_TOLERANCE:
-                break
-            level = float(np.clip(estimate, v2 - PRESET_MAX_STEP, v2 + PRESET_MAX_STEP))
-            level = float(np.clip(level, 0.0, vfast + PRESET_LIMIT))
-        else:
-            raise BenchError(f"300 ps short not reached within {PRESET_TOLERANCE * 1e12:.0f} ps in {PRESET_RUNS} runs")
-        if not 0.0 <= estimate <= vfast + PRESET_LIMIT:
-            raise BenchError(f"300 ps short needs vctrl {estimate:.3f} V")
-        return estimate, gain
+    def second_delay(self, session, band, level, name):
+        delays = self.line_delays(self.line_run(session, band, level, PRESET_CYCLES, name))
+        if len(delays) < 2:
+            raise BenchError(f"no second line delay at vctrl {level:.3f} V")
+        return delays[1, 1]
 
-    def start_loop(self, band, vctrl):
+    def preset(self, session, band, target, points, name):
+        """vctrl at which the band's line is target long, by secant steps from the measured
+        (vctrl, delay) points, the line gain there and the points with those measured here."""
+        points = list(points)
+        vfast = points[0][0]
+        for run in range(PRESET_RUNS + 1):
+            if len(points) == 1:
+                level, delay = points[0]
+                level += float(np.clip((delay - target) / PRESET_GAIN_GUESS, -PRESET_MAX_STEP, PRESET_MAX_STEP))
+            else:
+                (v1, d1), (v2, d2) = points[-2:]
+                if d1 == d2:
+                    raise BenchError(f"line delay does not move between vctrl {v1:.3f} and {v2:.3f} V")
+                gain = (d2 - d1) / (v2 - v1)
+                estimate = v2 + (target - d2) / gain
+                if abs(d2 - target) < PRESET_TOLERANCE:
+                    if not 0.0 <= estimate <= vfast + PRESET_LIMIT:
+                        raise BenchError(f"a line {target * 1e9:.3f} ns long needs vctrl {estimate:.3f} V")
+                    return estimate, gain, points
+                level = float(np.clip(estimate, v2 - PRESET_MAX_STEP, v2 + PRESET_MAX_STEP))
+                level = float(np.clip(level, 0.0, vfast + PRESET_LIMIT))
+            if run == PRESET_RUNS:
+                break
+            delay = self.second_delay(session, band, level, f"{name}_{run}")
+            points.append((level, delay))
+            self.log.append(f"band {band:2d} at vctrl {level:.4f} V: line {delay * 1e9:.3f} ns")
+        raise BenchError(f"a line {target * 1e9:.3f} ns long not reached within {PRESET_TOLERANCE * 1e12:.0f} ps"
+                         f" in {PRESET_RUNS} runs")
+
+    def start_loop(self, name, band, vctrl, cycles, step_at=None):
         """Start the closed loop on transistors in its own ngspice process."""
-        cycles = SETTLE_CYCLES + HELD_CYCLES + AFTER_STEP_CYCLES
-        body = "\n".join([self.reference(cycles + 2, step_at=STEP_AT, step=PERIOD_STEP),
+        body = "\n".join([self.reference(cycles + 2, step_at=step_at, step=PERIOD_STEP),
                           self.logic(band, X4_TAPS),
                           ".ic " + " ".join([f"v(xdut.vctrl)={vctrl:.5f}"] + [f"v({node})={self.vdd}" for node in HELD_PFD])])
-        deck = self.deck("loop", body, control=[
+        deck = self.deck(name, body, control=[
             "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
             f"save {' '.join(LOOP_PROBES)}", f"tran 1p {(cycles + 1) * PERIOD:.6e} 0 {LOOP_STEP:.2e}",
-            f"wrdata {self.folder / 'loop.txt'} {' '.join(LOOP_PROBES)}"])
-        log = open(self.folder / "loop.log", "w")
-        return deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT)
+            f"wrdata {self.folder / (name + '.txt')} {' '.join(LOOP_PROBES)}"])
+        log = open(self.folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT)
+        return Run(name, vctrl, deck, log, process)
 
-    def closed_loop(self, vctrl, run):
-        deck, log, process = run
-        process.wait()
-        log.close()
-        log = self.folder / "loop.log"
-        data_path = self.folder / "loop.txt"
-        if process.returncode != 0 or any(spice.ERROR.search(line) for line in log.read_text().splitlines()):
-            raise BenchError(f"ngspice failed on {deck}, see {log}")
-        data = measure.read_wrdata(data_path, LOOP_PROBES)
-
-        t0 = self.edges(data, "v(xdut.t0)")
-        t8 = self.edges(data, "v(xdut.t8)")
-        out = self.edges(data, "v(clk_out)")
-        if not len(t8):
-            raise BenchError("tap 8 never rose")
-        drift = abs(np.interp(t8[0], data["time"], data["v(xdut.vctrl)"]) - vctrl)
+    def closed_loop(self, run):
+        """The run's record: its edges, supply current and the error at each t0 edge."""
+        run.process.wait()
+        run.log.close()
+        log = self.folder / f"{run.name}.log"
+        if run.process.returncode != 0 or any(spice.ERROR.search(line) for line in log.read_text().splitlines()):
+            raise BenchError(f"ngspice failed on {run.deck}, see {log}")
+        data = measure.read_wrdata(self.folder / f"{run.name}.txt", LOOP_PROBES)
+        record = {"data": data, "t0": self.edges(data, "v(xdut.t0)"), "t8": self.edges(data, "v(xdut.t8)"),
+                  "out": self.edges(data, "v(clk_out)")}
+        if not len(record["t8"]):
+            raise BenchError(f"{run.name}: tap 8 never rose")
+        drift = abs(np.interp(record["t8"][0], data["time"], data["v(xdut.vctrl)"]) - run.vctrl)
         if drift > START_DRIFT:
-            raise BenchError(f"vctrl moved {drift * 1e3:.1f} mV before the first tap 8 edge: the PFD did not start held")
-        figures = measure.lock_figures(t0, t8, out, data["time"], data["i(vip)"], self.vdd,
-                                       (SETTLE_CYCLES + 0.5) * PERIOD, HELD_CYCLES, LOCK_WINDOW)
-        kept, errors = measure.phase_errors(t8, t0)
+            raise BenchError(f"{run.name}: vctrl moved {drift * 1e3:.1f} mV before the first tap 8 edge: the PFD"
+                             " did not start held")
+        kept, errors = measure.phase_errors(record["t8"], record["t0"])
+        record["kept"], record["errors"] = kept, errors
         trace = np.column_stack([kept, errors, np.interp(kept, data["time"], data["v(xdut.vctrl)"])])
-        np.savetxt(self.folder / "lock_trace.txt", trace, header="time_s phase_error_s vctrl_v")
-        self.log.append(f"closed loop: first error {errors[0] * 1e12:.1f} ps against {-SHORT * 1e12:.0f} ps preset, "
-                        f"last {errors[-1] * 1e12:.1f} ps")
-        figures["errors"] = (kept, errors)
-        return figures
+        np.savetxt(self.folder / f"{run.name}_trace.txt", trace, header="time_s phase_error_s vctrl_v")
+        self.log.append(f"{run.name}: first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
+        return record
 
-    def model_decay(self, band, vctrl):
-        """The model from the same band, vctrl and reference, with parameters measured here."""
+    def held_figures(self, record):
+        """Lock figures over the held cycles of the start run and the cycle they start at."""
+        errors = record["errors"]
+        start = held_start(errors)
+        settled = start is not None
+        if not settled:
+            start = len(errors) - HELD_CYCLES
+            self.log.append(f"the error's trend never fell under {TREND_LIMIT * 1e12:.1f} ps a cycle with"
+                            f" {HELD_CYCLES} cycles left; the last {HELD_CYCLES} are taken as held")
+        data = record["data"]
+        figures = measure.lock_figures(record["t0"], record["t8"], record["out"], data["time"], data["i(vip)"],
+                                       self.vdd, record["kept"][start] - PERIOD / 2, HELD_CYCLES, LOCK_WINDOW)
+        figures["held_start_cycle"] = start if settled else -1
+        figures["held_drift_ps"] = abs(trend(errors[start:start + HELD_CYCLES])) * 1e12
+        figures["overshoot_pct"] = overshoot(errors, start + HELD_CYCLES)
+        return figures, start + HELD_CYCLES
+
+    def model_decays(self, band, short, lock):
+        """The model from the same band, vctrl and reference as each transistor run, with
+        parameters measured here."""
         params = blocks.measure_blocks(self.folder, self.vdd, band=band, log=self.log)
         path = self.folder / "model_params.txt"
         params.write(path)
-        cycles = SETTLE_CYCLES + HELD_CYCLES + AFTER_STEP_CYCLES
-        return modelsim.decay(path, band, vctrl, PERIOD, cycles, period_step_at=STEP_AT,
+        start = modelsim.decay(path, band, short, PERIOD, START_CYCLES)
+        step = modelsim.decay(path, band, lock, PERIOD, STEP_AT + AFTER_STEP_CYCLES, period_step_at=STEP_AT,
                               new_period=PERIOD - PERIOD_STEP)
+        return start, step
 
 
-def decay_constants(errors, step_index, held):
-    """Time constants of the decay from the start and after the period step.
+@dataclasses.dataclass
+class Run:
+    name: str
+    vctrl: float
+    deck: pathlib.Path
+    log: object
+    process: subprocess.Popen
 
-    errors holds one error a reference cycle; the mean over the held cycles, the
-    settled offset, is taken off before each fit. The transistor loop overshoots by about a
-    tenth at tt, so each fit covers the first swing.
-    """
+
+def trend(errors):
+    """Least-squares slope of the errors, in seconds a cycle."""
     errors = np.asarray(errors, dtype=float)
-    offset = float(np.mean(errors[held]))
-    start = decay.time_constant(errors[:step_index] - offset, PERIOD, first_swing=True)
-    step = decay.time_constant(errors[step_index:] - offset, PERIOD - PERIOD_STEP, first_swing=True)
-    return start, step
+    if errors.ndim != 1 or len(errors) < 3 or not np.all(np.isfinite(errors)):
+        raise BenchError("a trend needs at least three finite errors")
+    return float(np.polyfit(np.arange(len(errors), dtype=float), errors, 1)[0])
 
 
-def step_cycles(errors, periods):
-    """errors, the index of the first error taken after the short period, and the held cycles before it."""
+def held_start(errors, cycles=HELD_CYCLES, window=TREND_CYCLES, limit=TREND_LIMIT):
+    """First cycle whose preceding window of errors trends by less than limit a cycle and which
+    leaves cycles held cycles in the record, or None."""
+    errors = np.asarray(errors, dtype=float)
+    for start in range(window, len(errors) - cycles + 1):
+        if abs(trend(errors[start - window:start])) < limit:
+            return start
+    return None
+
+
+def overshoot(errors, end):
+    """How far the error swings past its final value (the mean of the held cycles before end),
+    in percent of the start error's distance from it."""
+    errors = np.asarray(errors, dtype=float)
+    if not HELD_CYCLES <= end <= len(errors) or not np.all(np.isfinite(errors[:end])):
+        raise BenchError("the record does not hold the start and the held cycles")
+    final = float(np.mean(errors[end - HELD_CYCLES:end]))
+    start = errors[0] - final
+    if abs(start) < LOCK_WINDOW:
+        raise BenchError(f"the start error lies within {LOCK_WINDOW * 1e12:.0f} ps of the final value")
+    beyond = -np.sign(start) * (errors[:end] - final)
+    return max(0.0, float(np.max(beyond))) / abs(start) * 100
+
+
+def step_index(periods, held=0):
+    """Index of the first error taken after the short period."""
     short = np.flatnonzero(np.asarray(periods) < PERIOD - PERIOD_STEP / 2)
     if not len(short):
         raise BenchError("no reference period step in the record")
-    step_index = int(short[0])
-    if step_index < HELD_CYCLES:
-        raise BenchError(f"the period step comes {step_index} cycles into the record, before the held cycles")
-    return errors, step_index, slice(step_index - HELD_CYCLES, step_index)
+    if short[0] < held:
+        raise BenchError(f"the period step comes {short[0]} cycles into the record, before {held} cycles")
+    return int(short[0])
 
 
-def transistor_cycles(kept, errors):
+def transistor_step(kept, errors):
     """Each error is the t8 edge nearest a t0 edge, minus that t0 edge."""
     periods = np.concatenate(([PERIOD], np.diff(kept)))
-    return step_cycles(np.asarray(errors, dtype=float), periods)
+    return decay.settling(np.asarray(errors, dtype=float)[step_index(periods, LOCK_CYCLES - 1):],
+                          PERIOD - PERIOD_STEP, skip=STEP_SKIP)
 
 
-def model_cycles(t0, errors):
-    """The model's error n is t8(n) minus t0(n + 1), so its period is t0(n + 1) minus t0(n)."""
-    t0 = np.asarray(t0, dtype=float)
-    periods = np.concatenate((np.diff(t0), [PERIOD]))
-    return step_cycles(np.asarray(errors, dtype=float)[:len(t0)], periods)
+def model_step(run):
+    """The model's error n is t8(n) minus t0(n + 1), and its period t0(n + 1) minus t0(n)."""
+    return decay.settling(run.error[step_index(run.period, LOCK_CYCLES - 1):], PERIOD - PERIOD_STEP,
+                          skip=STEP_SKIP)
 
 
 def agreement(model, transistors):
@@ -302,23 +359,25 @@ def agreement(model, transistors):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     bench = None
+    runs = []
     try:
         bench = Bench(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")))
-        band, vfast, vctrl, gain = bench.line_session()
-        run = bench.start_loop(band, vctrl)
-        try:
-            model = bench.model_decay(band, vctrl)
-        except BaseException:
-            run[2].kill()
-            run[2].wait()
-            run[1].close()
-            raise
-        figures = bench.closed_loop(vctrl, run)
-        kept, errors = figures["errors"]
-        transistor_taus = decay_constants(*transistor_cycles(kept, errors))
-        model_taus = decay_constants(*model_cycles(model.t0, model.error))
+        band, vfast, short, lock, gain = bench.line_session()
+        runs = [bench.start_loop("start", band, short, START_CYCLES),
+                bench.start_loop("step", band, lock, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT)]
+        model_start, model_step_run = bench.model_decays(band, short, lock)
+        start, step = (bench.closed_loop(run) for run in runs)
+        figures, end = bench.held_figures(start)
+        transistor_taus = (decay.settling(start["errors"][:end], PERIOD).tau,
+                           transistor_step(step["kept"], step["errors"]).tau)
+        model_taus = (decay.settling(model_start.error[:end], PERIOD).tau, model_step(model_step_run).tau)
     except (BenchError, blocks.BlockError, decay.DecayError, modelsim.SimulationError, measure.MeasureError,
             spice.SpiceError, OSError) as error:
+        for run in runs:
+            if run.process.poll() is None:
+                run.process.kill()
+                run.process.wait()
+            run.log.close()
         if bench:
             print("\n".join(bench.log))
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -327,15 +386,20 @@ def main():
     print("\n".join(bench.log))
     print(f"band = {band}")
     print(f"vfast_v = {vfast:.4f}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"vctrl_preset_v = {short:.4f}")
+    print(f"vctrl_lock_v = {lock:.4f}")
     print(f"line_gain_ns_per_v = {abs(gain) * 1e9:.3f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"first_error_ps = {start['errors'][0] * 1e12:.1f}")
     print(f"locked = {figures['locked']}")
-    for name in ("static_phase_ps", "worst_phase_ps", "power_mw", "dj_pp_ps", "out_period_ps"):
+    print(f"held_start_cycle = {figures['held_start_cycle']}")
+    for name in ("static_phase_ps", "worst_phase_ps", "power_mw", "dj_pp_ps", "out_period_ps", "held_drift_ps",
+                 "overshoot_pct"):
         print(f"{name} = {figures[name]:.3f}")
     for label, model_tau, transistor_tau in zip(("start", "step"), model_taus, transistor_taus):
         print(f"tau_{label}_model_ns = {model_tau * 1e9:.2f}")
         print(f"tau_{label}_transistors_ns = {transistor_tau * 1e9:.2f}")
+    print(f"step_bw_model_mhz = {decay.bandwidth(model_taus[1]) / 1e6:.2f}")
+    print(f"step_bw_transistors_mhz = {decay.bandwidth(transistor_taus[1]) / 1e6:.2f}")
     print(f"agreement_pct = {agreement(model_taus, transistor_taus):.1f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_min = {sum(item.ru_utime + item.ru_stime for item in usage) / 60:.1f}")

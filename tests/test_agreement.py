@@ -1,57 +1,108 @@
 import pathlib
 import sys
+import types
 import unittest
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import decay  # noqa: E402
 import loop  # noqa: E402
 
 PERIOD = loop.PERIOD
 
 
-def record(ratio, offset=20e-12, start=-300e-12, step=50e-12, settle=45, after=14):
-    errors, x = [], start
-    for _ in range(settle):
-        errors.append(offset + x)
-        x *= ratio
-    x = step
-    for _ in range(after):
-        errors.append(offset + x)
-        x *= ratio
-    t0 = np.cumsum([PERIOD] * settle + [PERIOD - loop.PERIOD_STEP] * after)
-    return t0, np.array(errors)
+def step_record(ratio, offset=3e-12, before=loop.STEP_AT, after=loop.AFTER_STEP_CYCLES):
+    """Errors and t0 edges of a step run: settled at offset, then a step that decays by ratio."""
+    errors = [offset] * before + [offset + 50e-12 * ratio ** n for n in range(after)]
+    periods = [PERIOD] * before + [PERIOD - loop.PERIOD_STEP] * after
+    return np.cumsum(periods), np.array(errors)
 
 
-class DecayConstants(unittest.TestCase):
+class Trend(unittest.TestCase):
+    def test_slope_and_sign(self):
+        self.assertAlmostEqual(loop.trend([1e-12 * n for n in range(10)]), 1e-12)
+        self.assertAlmostEqual(loop.trend([-0.5e-12 * n + 4e-12 for n in range(10)]), -0.5e-12)
+
+    def test_garbled(self):
+        for errors in ([1e-12, 2e-12], [1e-12, float("nan"), 2e-12, 3e-12]):
+            with self.assertRaises(loop.BenchError):
+                loop.trend(errors)
+
+
+class HeldWindow(unittest.TestCase):
+    def test_starts_after_settling(self):
+        errors = [-300e-12 * 0.7 ** n + 2e-12 for n in range(50)]
+        start = loop.held_start(errors)
+        self.assertIsNotNone(start)
+        window = errors[start - loop.TREND_CYCLES:start]
+        self.assertLess(abs(loop.trend(window)), loop.TREND_LIMIT)
+        earlier = errors[start - 1 - loop.TREND_CYCLES:start - 1]
+        self.assertGreaterEqual(abs(loop.trend(earlier)), loop.TREND_LIMIT)
+
+    def test_slow_decay_never_settles(self):
+        errors = [-300e-12 * 0.97 ** n for n in range(44)]
+        self.assertIsNone(loop.held_start(errors))
+
+    def test_drift_beyond_window_is_seen(self):
+        errors = [0.0] * 10 + [0.5e-12 * n for n in range(30)]
+        start = loop.held_start(errors)
+        self.assertEqual(start, loop.TREND_CYCLES)
+        self.assertGreater(abs(loop.trend(errors[start:start + loop.HELD_CYCLES])), loop.TREND_LIMIT)
+
+
+class Overshoot(unittest.TestCase):
+    def test_none_for_first_order(self):
+        errors = [-300e-12 * 0.7 ** n + 2e-12 for n in range(60)]
+        self.assertLess(loop.overshoot(errors, 60), 1e-3)
+
+    def test_known_overshoot_both_signs(self):
+        base = [-1.0, -0.5, 0.1, 0.03] + [0.0] * 30
+        for sign in (1, -1):
+            errors = [sign * 300e-12 * value + 5e-12 for value in base]
+            self.assertAlmostEqual(loop.overshoot(errors, len(errors)), 10.0, places=6)
+
+    def test_start_inside_window_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.overshoot([10e-12] + [0.0] * 30, 31)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.overshoot([-300e-12] + [0.0] * 10, 11)
+
+
+class StepDecay(unittest.TestCase):
     def test_known_ratio(self):
-        start, step = loop.decay_constants(*loop.transistor_cycles(*record(0.8)))
-        self.assertAlmostEqual(start / (-PERIOD / np.log(0.8)), 1, delta=0.03)
-        self.assertAlmostEqual(step / (-(PERIOD - loop.PERIOD_STEP) / np.log(0.8)), 1, delta=0.03)
+        t0, errors = step_record(0.8)
+        tau = loop.transistor_step(t0, errors).tau
+        self.assertAlmostEqual(tau / (-(PERIOD - loop.PERIOD_STEP) / np.log(0.8)), 1, delta=0.02)
 
     def test_half_gain_is_seen(self):
-        fast = loop.decay_constants(*loop.transistor_cycles(*record(0.7)))
-        slow = loop.decay_constants(*loop.transistor_cycles(*record(0.85)))
-        self.assertGreater(slow[0] / fast[0], 1.8)
-        self.assertGreater(slow[1] / fast[1], 1.8)
+        fast = loop.transistor_step(*step_record(0.6)).tau
+        slow = loop.transistor_step(*step_record(0.8)).tau
+        self.assertAlmostEqual(slow / fast, np.log(0.6) / np.log(0.8), delta=0.05)
 
     def test_model_alignment(self):
-        t0, errors = record(0.8)
-        # the model's error n is compared with t0(n + 1), so its t0 record starts one edge earlier
-        model_t0 = np.concatenate(([t0[0] - PERIOD], t0[:-1]))
-        start, step = loop.decay_constants(*loop.model_cycles(model_t0, errors))
-        self.assertAlmostEqual(start / (-PERIOD / np.log(0.8)), 1, delta=0.03)
-        self.assertAlmostEqual(step / (-(PERIOD - loop.PERIOD_STEP) / np.log(0.8)), 1, delta=0.03)
+        t0, errors = step_record(0.8)
+        periods = np.concatenate((np.diff(t0), [PERIOD - loop.PERIOD_STEP]))
+        # the model's error n is compared with t0(n + 1), so its period list leads by one
+        run = types.SimpleNamespace(error=errors[1:], period=periods[:-1])
+        tau = loop.model_step(run).tau
+        self.assertAlmostEqual(tau / (-(PERIOD - loop.PERIOD_STEP) / np.log(0.8)), 1, delta=0.02)
 
     def test_no_step_fails(self):
-        t0, errors = record(0.8)
+        _, errors = step_record(0.8)
         with self.assertRaises(loop.BenchError):
-            loop.transistor_cycles(np.arange(len(t0)) * PERIOD, errors)
+            loop.transistor_step(np.arange(len(errors)) * PERIOD, errors)
 
     def test_step_too_early_fails(self):
-        t0, errors = record(0.8, settle=10)
+        t0, errors = step_record(0.8, before=2)
         with self.assertRaises(loop.BenchError):
-            loop.transistor_cycles(t0, errors)
+            loop.transistor_step(t0, errors)
+
+    def test_record_under_three_time_constants_fails(self):
+        with self.assertRaises(decay.DecayError):
+            loop.transistor_step(*step_record(0.95))
 
 
 class Agreement(unittest.TestCase):
