@@ -71,6 +71,16 @@ rdn_high ov_dn dn_high 2k
 rdnb_high ov_dnb dnb_high 2k
 xpump_high vdd 0 up_high upb_high dn_high dnb_high vctrl_high icp_n_high icp_p_high nbias charge_pump
 
+* dummy buffer following a 10 mV vctrl step at the lock point, at 22.5 ns between two pulses
+vctrl_base step_base 0 0.73
+vctrl_step vctrl_step step_base pwl(0 0 22.5n 0 22.52n 10m)
+xline_step vline 0 vctrl_step fast_step vbn_step vbp_step icp_n_step icp_p_step line_bias
+rup_step ov_up up_step 2k
+rupb_step ov_upb upb_step 2k
+rdn_step ov_dn dn_step 2k
+rdnb_step ov_dnb dnb_step 2k
+xpump_step vdd 0 up_step upb_step dn_step dnb_step vctrl_step icp_n_step icp_p_step nbias charge_pump
+
 * single 1 ns up pulse, a check of the charge measurement
 vone_up one_up_src 0 pulse(0 {vdd} 5n 80p 80p 0.92n 1u)
 vone_upb one_upb_src 0 pulse({vdd} 0 5n 80p 80p 0.92n 1u)
@@ -89,16 +99,19 @@ cfast_low fast_low 0 20f
 cfast_mid fast_mid 0 20f
 cfast_high fast_high 0 20f
 cfast_one fast_one 0 20f
+cfast_step fast_step 0 20f
 cvbn_dc vbn_dc 0 100f
 cvbn_low vbn_low 0 100f
 cvbn_mid vbn_mid 0 100f
 cvbn_high vbn_high 0 100f
 cvbn_one vbn_one 0 100f
+cvbn_step vbn_step 0 100f
 cvbp_dc vbp_dc 0 100f
 cvbp_low vbp_low 0 100f
 cvbp_mid vbp_mid 0 100f
 cvbp_high vbp_high 0 100f
 cvbp_one vbp_one 0 100f
+cvbp_step vbp_step 0 100f
 
 * loop filter settling onto vfast from 0 V, hold high from 20 ns
 * vfast comes from a bench source behind 10 kOhm, which stands in for the line_bias output.
@@ -207,6 +220,31 @@ end
 echo "pump_overlap_charge_fc = $&worst"
 let pump_overlap_phase_ps = worst * 1e-15 / 40e-6 * 1e12
 echo "pump_overlap_phase_ps = $&pump_overlap_phase_ps"
+
+* dummy buffer
+* The settling is read against the offset held before the step, so that it times the following
+* alone, and ends at the next pulse, whose switch edges kick dummy by a few mV.
+let dummy_error = v(xpump_step.dummy) - v(vctrl_step)
+meas tran dummy_offset avg dummy_error from=21.5n to=22.5n
+meas tran dummy_low min dummy_error from=15n to=20n
+meas tran dummy_high max dummy_error from=15n to=20n
+let dummy_offset_mv = dummy_offset * 1e3
+let dummy_cycle_max_mv = abs(dummy_low) * 1e3
+if abs(dummy_high) > abs(dummy_low)
+  let dummy_cycle_max_mv = abs(dummy_high) * 1e3
+end
+let dummy_follow = abs(dummy_error - dummy_offset)
+let dummy_last = -1
+meas tran dummy_last when dummy_follow=1e-3 fall=last from=22.5n to=24.9n
+meas tran dummy_end max dummy_follow from=24.5n to=24.9n
+echo "dummy_offset_mv = $&dummy_offset_mv"
+echo "dummy_cycle_max_mv = $&dummy_cycle_max_mv"
+if dummy_last < 22.5e-9 or dummy_end > 1e-3
+  echo "pump bench failed: dummy does not come within 1 mV of its offset before the next pulse"
+else
+  let dummy_settle_ns = (dummy_last - 22.5e-9) * 1e9
+  echo "dummy_settle_ns = $&dummy_settle_ns"
+end
 
 * loop filter settling and bias start-up
 tran 0.1n 300n

@@ -38,14 +38,25 @@ xamp vdd vss replica vctrl trim nbias cp_opamp
 xr1 trim miller vss sky130_fd_pr__res_high_po w=0.35 l=25 $ about 26 kohm, zero into the left half plane
 xc1 miller replica sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, miller across the trim device
 
-* dummy branch buffer
-* Three amplifiers in parallel: in idle the buffer absorbs the random difference of the up and
-* down currents, and dummy then sits that current over the buffer's transconductance away from
-* vctrl, which moves charge at every transfer.
-xbuffer1 vdd vss vctrl dummy dummy nbias cp_opamp
-xbuffer2 vdd vss vctrl dummy dummy nbias cp_opamp
-xbuffer3 vdd vss vctrl dummy dummy nbias cp_opamp
-xc2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, dominant pole of the buffer
+* dummy buffer
+* A single-stage amplifier in unity gain holds dummy on vctrl, with its output node as the
+* dominant pole, so dummy follows a vctrl step within about 2 ns. Its tail is about twice the pump
+* current, so it can sink the up current that flows into dummy during a down-only pulse. The input
+* pair and the mirror set the offset, which moves charge at every transfer, so both are large.
+xn9 buffer_bias icp_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ two unit fingers of n1, a fifth of the pump current
+xp10 buffer_bias buffer_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ short, tail matching does not matter
+xp11 buffer_tail buffer_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ twelve times p10, wide for headroom at 0.95 v
+* The pair sits in its own well on the tail, which keeps its source drop low at the top of the window.
+xp12 buffer_gate vctrl buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ 240 um2 for offset, weak inversion for headroom
+xp13 dummy dummy buffer_tail buffer_tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ matches p12
+* Self-biased cascode mirror. The cascodes hold both mirror drains at one voltage, which keeps the
+* offset small over the window. The drop across r2 biases their gates.
+xr2 buffer_gate buffer_diode vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ about 3.5 kohm, mirror drains near 0.1 v
+xn12 buffer_diode buffer_gate buffer_low_in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cascode, lvt leaves the output room down to 0.35 v
+xn13 dummy buffer_gate buffer_low_out vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches n12
+xn10 buffer_low_in buffer_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ lvt keeps the pair saturated at 0.35 v, area for offset
+xn11 buffer_low_out buffer_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ matches n10
+xc2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff, takes the switch edges
 
 cw_up up vss 2f
 cw_upb upb vss 2f
@@ -60,6 +71,12 @@ cw_up_mirror up_mirror vss 4f
 cw_replica_mirror replica_mirror vss 4f
 cw_down_sink down_sink vss 2f
 cw_dummy dummy vss 3f
+cw_buffer_bias buffer_bias vss 1f
+cw_buffer_tail buffer_tail vss 3f
+cw_buffer_gate buffer_gate vss 2f
+cw_buffer_diode buffer_diode vss 2f
+cw_buffer_low_in buffer_low_in vss 1f
+cw_buffer_low_out buffer_low_out vss 1f
 cw_trim trim vss 4f
 cw_miller miller vss 1f
 cw_replica_source replica_source vss 4f
