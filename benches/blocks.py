@@ -2,11 +2,13 @@ import dataclasses
 import math
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import decay  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -30,21 +32,40 @@ LINE_MARGIN = 0.3e-9
 LINE_REACH = 1.3
 LINE_RETRIES = 2
 
-# line lag: a vctrl step on line_bias with the line at rest, read through the line's delay per
-# volt of vbn and of vbp (first edge from rest, which costs half a second edge)
-LAG_STEP = 5e-3
-LAG_START = 2e-9
-LAG_STOP = 200e-9
-LAG_MAX_STEP = 0.5e-9
-LAG_SHIFT = 10e-3
-LAG_SAMPLE = 0.25e-9
+# line lag: the line running at its lock point with vctrl floating on the loop capacitor, a
+# pump-like charge just after a t0 edge, and the delay of every cycle after it
+LAG_STEP = 10e-3
+LAG_CHARGE_WIDTH = 0.5e-9
+LAG_CHARGE_AFTER = 50e-12
+LAG_FIRST_EDGE = 0.1e-9
+# cycles from rest before the baseline, cycles of baseline, and cycles after the charge
+LAG_START_CYCLES = 2
+LAG_BASE_CYCLES = 4
+LAG_CYCLES = 60
+# vctrl is held only through this, which pulls back 0.1% of the step over the run
+LAG_HOLD_OHMS = 100e6
+LAG_SAMPLE = 0.05e-9
 LAG_FAST_RANGE = (0.2e-9, 40e-9)
 LAG_SLOW_LIMIT = 2e-6
-LAG_GRID = 60
+LAG_GRID = 80
 LAG_REFINE = 3
 LAG_RESIDUAL = 0.05
-# the step's delay change against the table's slope there, a check of the sensitivities
+# the fitted gain against the table's slope there, a check of the sensitivities
 LAG_GAIN_TOLERANCE = 0.3
+
+# pump settling: vctrl forced at the lock point, the pfd at zero phase error, a vctrl step a
+# quarter period after reference edge PUMP_STEP_CYCLE, and the forcing source's charge over
+# each cycle centred on its reference edge
+PUMP_STEP = 10e-3
+PUMP_FIRST_EDGE = 1.0e-9
+PUMP_STEP_RAMP = 0.1e-9
+PUMP_BEFORE = 10
+PUMP_START_CYCLES = 2
+PUMP_AFTER = 40
+PUMP_STEP_CYCLE = PUMP_START_CYCLES + PUMP_BEFORE
+# a record after the step that keeps within this of its mean (per volt of the step) has settled
+# inside the step's own cycle
+PUMP_FLAT = 2e-15
 
 # bands measured at vfast; the others are sums of their bits' steps over band 0
 VFAST_BANDS = (0, 1, 2, 4, 8, 15)
@@ -96,6 +117,11 @@ class BlockError(RuntimeError):
     pass
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def band_levels(band, vdd):
     if not 0 <= band < BANDS:
         raise BlockError(f"band {band} out of range")
@@ -143,19 +169,6 @@ def second_edge(time, t0, t8, vdd, gap=False):
     if fall8[1] <= rise8[1] or fall0[1] <= rise0[1]:
         raise BlockError("a falling edge precedes its rising edge")
     return delay, (fall8[1] - rise8[1]) - (fall0[1] - rise0[1])
-
-
-def first_edge(time, t0, t8, vdd):
-    """Delay from the first t0 rising edge to the first t8 rising edge after it."""
-    level = vdd / 2
-    rise0 = measure.crossings(time, t0, level, "rise")
-    if not len(rise0):
-        raise BlockError("t0 never rose")
-    rise8 = measure.crossings(time, t8, level, "rise")
-    rise8 = rise8[rise8 > rise0[0]]
-    if not len(rise8):
-        raise BlockError("no t8 edge after the first t0 edge")
-    return float(rise8[0] - rise0[0])
 
 
 def superposed(measured):
@@ -274,95 +287,184 @@ def locate(column, target):
         return None
 
 
-def lag_response(time, vbn, vbp, start, per_vbn, per_vbp):
-    """Line delay change after a vctrl step at start, from the bias nodes and the line's delay
-    per volt of vbn and of vbp; returns the times from the step and the changes (s)."""
-    arrays = [np.asarray(values, dtype=float) for values in (time, vbn, vbp)]
-    if any(values.ndim != 1 or values.shape != arrays[0].shape for values in arrays):
-        raise BlockError("time, vbn and vbp must be equal one-dimensional arrays")
-    time, vbn, vbp = arrays
-    if not all(np.all(np.isfinite(values)) for values in arrays) or np.any(np.diff(time) <= 0):
-        raise BlockError("the bias record is not finite or not in time order")
-    if not all(math.isfinite(value) for value in (start, per_vbn, per_vbp)):
-        raise BlockError("the step time and the sensitivities must be finite")
-    if not time[0] < start < time[-1]:
-        raise BlockError("the record does not span the step")
-    after = time > start
-    change = (per_vbn * (vbn[after] - np.interp(start, time, vbn))
-              + per_vbp * (vbp[after] - np.interp(start, time, vbp)))
-    return time[after] - start, change
+def cycle_delays(time, t0, t8, vdd, period):
+    """Rising t0 edges of a line started at rest, and the delay to the t8 edge that each causes.
+
+    No edge is lost in the line, so the k-th t8 edge belongs to the k-th t0 edge. The last t0
+    edges may not have reached t8 when the record ends.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (time, t0, t8)]
+    if any(values.ndim != 1 or values.shape != arrays[0].shape or len(values) < 2 for values in arrays):
+        raise BlockError("time, t0 and t8 must be equal one-dimensional arrays")
+    if not all(np.all(np.isfinite(values)) for values in arrays) or np.any(np.diff(arrays[0]) <= 0):
+        raise BlockError("the line record is not finite or not in time order")
+    rise0 = measure.crossings(arrays[0], arrays[1], vdd / 2, "rise")
+    rise8 = measure.crossings(arrays[0], arrays[2], vdd / 2, "rise")
+    count = len(rise8)
+    if count < 2 or count > len(rise0) or count < len(rise0) - 2:
+        raise BlockError(f"{len(rise0)} rising t0 edges but {count} rising t8 edges")
+    delay = rise8 - rise0[:count]
+    if np.any(delay <= 0) or np.any(delay > 2 * period):
+        raise BlockError("t8 edges do not follow their t0 edges within two periods")
+    return rise0[:count], delay
 
 
-def lag_fit(time, change):
-    """Two first-order lags in parallel fitted to a step response.
+def lagged(time, values, taus):
+    """values, linear between the samples of time, through a first-order lag of each tau from the
+    first value on; one row a tau, on a grid of LAG_SAMPLE from time[0]. A step between grid
+    points counts as a ramp across that interval."""
+    grid = np.arange(time[0], time[-1], LAG_SAMPLE)
+    inputs = np.interp(grid, time, values)
+    taus = np.asarray(taus, dtype=float)[:, None]
+    factor = np.exp(-LAG_SAMPLE / taus)[:, 0]
+    ramp = taus[:, 0] * (1 - factor) / LAG_SAMPLE
+    output = np.empty((len(taus), len(grid)))
+    output[:, 0] = inputs[0]
+    # exact for an input linear between grid points
+    for index in range(1, len(grid)):
+        slope = inputs[index] - inputs[index - 1]
+        output[:, index] = (inputs[index] + (output[:, index - 1] - inputs[index - 1]) * factor
+                            - slope * ramp)
+    return grid, output
 
-    change(t) = final (1 - (1 - share) exp(-t/fast) - share exp(-t/slow)), by least squares on a
-    uniform resampling, exhaustive over fast and slow on logarithmic grids that narrow around
-    the best pair, and linear in the two amplitudes. Returns fast, slow, share and final.
+
+def lag_basis(time, vctrl, entries, taus):
+    """Mean over each cycle's stage entries of vctrl through a first-order lag of each tau, less
+    vctrl's first value; one row a tau, one column a cycle."""
+    grid, output = lagged(time, vctrl, taus)
+    flat = entries.ravel()
+    return np.array([(np.interp(flat, grid, row) - vctrl[0]).reshape(entries.shape).mean(axis=1)
+                     for row in output])
+
+
+def lag_fit(time, vctrl, entries, change):
+    """Two first-order lags in parallel between vctrl and the line delay.
+
+    time and vctrl record the control voltage from a steady start, entries holds for each cycle
+    the times at which its edge entered the line's stages, and change is that cycle's delay
+    change from the start. Each stage sees vctrl through the fast lag with weight 1 - share and
+    through the slow one with weight share, and the delay moves by gain times the mean of that
+    bias over the stages, as in the model. The fit is exhaustive over fast and slow on a
+    logarithmic grid that then narrows around the best pair, and linear in gain (1 - share) and
+    gain share. Returns fast, slow, share and gain (s/V).
     """
     time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    entries = np.asarray(entries, dtype=float)
     change = np.asarray(change, dtype=float)
-    if time.ndim != 1 or time.shape != change.shape or len(time) < 20:
-        raise BlockError("a step response needs equal arrays of at least 20 samples")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(change)):
-        raise BlockError("the step response is not finite")
-    if time[0] < 0 or np.any(np.diff(time) <= 0):
-        raise BlockError("the step response is not in time order from the step")
-    grid = np.arange(time[0], time[-1], LAG_SAMPLE)
-    if len(grid) < 20:
-        raise BlockError("the step response is too short")
-    values = np.interp(grid, time, change)
-    if not np.max(np.abs(values)) > 0:
-        raise BlockError("the line does not respond to the step")
+    if time.ndim != 1 or time.shape != vctrl.shape or len(time) < 2:
+        raise BlockError("time and vctrl must be equal one-dimensional arrays")
+    if entries.ndim != 2 or change.ndim != 1 or len(entries) != len(change) or len(change) < 20:
+        raise BlockError("a lag fit needs the stage entries and delay changes of at least 20 cycles")
+    if not all(np.all(np.isfinite(values)) for values in (time, vctrl, entries, change)):
+        raise BlockError("the lag record is not finite")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(entries, axis=1) < 0):
+        raise BlockError("the lag record is not in time order")
+    # vctrl stood at its first value before the record
+    if entries.max() > time[-1] - LAG_SAMPLE:
+        raise BlockError("the stage entries run beyond the vctrl record")
+    moved = vctrl[-1] - vctrl[0]
+    if not abs(moved) > 0 or not np.max(np.abs(change)) > 0:
+        raise BlockError("vctrl or the line delay does not move")
 
-    def residuals(fast, slows):
-        first = 1 - np.exp(-grid / fast)
-        second = 1 - np.exp(-grid[:, None] / slows[None, :])
-        # normal equations of the two amplitudes, for every slow at once
-        aa = first @ first
-        ab = first @ second
-        bb = np.sum(second * second, axis=0)
-        ay = first @ values
-        by = second.T @ values
+    def errors(fasts, slows):
+        bases = lag_basis(time, vctrl, entries, np.concatenate([fasts, slows]))
+        first, second = bases[:len(fasts)], bases[len(fasts):]
+        # normal equations of the two amplitudes, for every pair at once
+        aa = np.sum(first * first, axis=1)[:, None]
+        bb = np.sum(second * second, axis=1)[None, :]
+        ab = first @ second.T
+        ay = (first @ change)[:, None]
+        by = (second @ change)[None, :]
         det = aa * bb - ab * ab
-        amp_fast = (ay * bb - by * ab) / det
-        amp_slow = (by * aa - ay * ab) / det
-        error = np.sum((values[:, None] - amp_fast * first[:, None] - amp_slow * second) ** 2, axis=0)
-        # both parts move the same way, or the response is not two lags in parallel
-        error[(amp_fast * amp_slow < 0) | ~np.isfinite(error)] = np.inf
-        return error, amp_fast, amp_slow
+        with np.errstate(divide="ignore", invalid="ignore"):
+            amp_fast = (ay * bb - by * ab) / det
+            amp_slow = (by * aa - ay * ab) / det
+            error = (np.sum(change * change) - 2 * (amp_fast * ay + amp_slow * by) + amp_fast ** 2 * aa
+                     + 2 * amp_fast * amp_slow * ab + amp_slow ** 2 * bb)
+        # both parts move the same way and the slow lag is the longer, or the pair is not two lags
+        valid = (amp_fast * amp_slow >= 0) & np.isfinite(error) & (slows[None, :] > fasts[:, None] * 1.01)
+        error = np.where(valid, error, np.inf)
+        index = np.unravel_index(int(np.argmin(error)), error.shape)
+        return (error[index], fasts[index[0]], slows[index[1]], amp_fast[index], amp_slow[index])
 
-    fasts = np.geomspace(*LAG_FAST_RANGE, LAG_GRID)
-    ratio = fasts[1] / fasts[0]
-    best = None
-    for fast in fasts:
-        slows = np.geomspace(fast * ratio, LAG_SLOW_LIMIT, LAG_GRID)
-        error, amp_fast, amp_slow = residuals(fast, slows)
-        index = int(np.argmin(error))
-        if best is None or error[index] < best[0]:
-            best = (error[index], fast, slows[index], amp_fast[index], amp_slow[index])
+    taus = np.geomspace(LAG_FAST_RANGE[0], LAG_SLOW_LIMIT, LAG_GRID)
+    ratio = taus[1] / taus[0]
+    best = errors(taus[taus <= LAG_FAST_RANGE[1]], taus)
     if not np.isfinite(best[0]):
-        raise BlockError("no pair of lags in parallel fits the step response")
+        raise BlockError("no pair of lags in parallel fits the delay record")
     for _ in range(LAG_REFINE):
         _, fast, slow, _, _ = best
-        for near in np.geomspace(fast / ratio, fast * ratio, 9):
-            slows = np.geomspace(slow / ratio, slow * ratio, 9)
-            slows = slows[slows > near * 1.01]
-            if not len(slows):
-                continue
-            error, amp_fast, amp_slow = residuals(near, slows)
-            index = int(np.argmin(error))
-            if error[index] < best[0]:
-                best = (error[index], near, slows[index], amp_fast[index], amp_slow[index])
+        trial = errors(np.geomspace(fast / ratio, fast * ratio, 9), np.geomspace(slow / ratio, slow * ratio, 9))
+        if trial[0] < best[0]:
+            best = trial
         ratio = np.sqrt(ratio)
     error, fast, slow, amp_fast, amp_slow = best
-    final = amp_fast + amp_slow
-    if not np.sqrt(error / len(grid)) <= LAG_RESIDUAL * abs(final):
-        raise BlockError(f"two lags in parallel leave {np.sqrt(error / len(grid)) / abs(final) * 100:.1f}% of the"
-                         " step response unexplained")
+    gain = amp_fast + amp_slow
+    final = abs(gain * moved)
+    rms = np.sqrt(max(error, 0.0) / len(change))
+    if not rms <= LAG_RESIDUAL * final:
+        raise BlockError(f"two lags in parallel leave {rms / final * 100:.1f}% of the delay change unexplained")
     if fast <= LAG_FAST_RANGE[0] * 1.01 or fast >= LAG_FAST_RANGE[1] / 1.01 or slow >= LAG_SLOW_LIMIT / 1.01:
         raise BlockError(f"the fitted lags ({fast * 1e9:.3g} and {slow * 1e9:.3g} ns) lie at the ends of their grids")
-    return float(fast), float(slow), float(amp_slow / final), float(final)
+    return float(fast), float(slow), float(amp_slow / gain), float(gain)
+
+
+def cycle_charges(time, current, edges, period):
+    """Charge of current (C) over a period centred on each edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2 or edges.ndim != 1 or not len(edges):
+        raise BlockError("time and current must be equal one-dimensional arrays, with at least one edge")
+    if not all(np.all(np.isfinite(values)) for values in (time, current, edges)):
+        raise BlockError("the current record is not finite")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(edges) <= 0):
+        raise BlockError("the current record or the edges are not in time order")
+    if edges[0] - period / 2 < time[0] or edges[-1] + period / 2 > time[-1]:
+        raise BlockError("the cycles do not lie within the current record")
+    charges = []
+    for edge in edges:
+        start, stop = edge - period / 2, edge + period / 2
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(grid, time, current)
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    return np.array(charges)
+
+
+def pump_settling(charges, step, since, period):
+    """Lag (s) and coupling (C/V) of the pump's charge a cycle after a vctrl step.
+
+    charges holds one charge a cycle from the first cycle after the step's own, and since is the
+    time from the step to that cycle's edge. The charge is fitted as its own final value plus an
+    exponential, whose amplitude per volt of the step, taken back to the step through the fitted
+    lag, is the coupling. A record that stays within PUMP_FLAT of its mean settled inside the
+    step's own cycle, which gives a lag and a coupling of 0. Returns lag, coupling and the fit
+    (None when flat).
+    """
+    for name, value in (("step", step), ("since", since), ("period", period)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise BlockError(f"{name} {value!r} is not a number")
+    if step == 0 or since < 0 or period <= 0:
+        raise BlockError("the step must be nonzero, since 0 or more and the period positive")
+    if isinstance(charges, (str, bytes)):
+        raise BlockError("the pump charges are text, not numbers")
+    try:
+        values = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError):
+        raise BlockError("the pump charges are not numbers") from None
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise BlockError("the pump charges are not a finite list")
+    if len(values) < PUMP_AFTER:
+        raise BlockError(f"{len(values)} pump cycles after the step, {PUMP_AFTER} needed")
+    if np.max(np.abs(values - np.mean(values))) <= PUMP_FLAT * abs(step):
+        return 0.0, 0.0, None
+    try:
+        fit = decay.settling(values, period)
+    except decay.DecayError as error:
+        raise BlockError(f"the pump's charge after the step is not one exponential: {error}") from None
+    return fit.tau, fit.amplitude / step * math.exp(since / fit.tau), fit
 
 
 @dataclasses.dataclass
@@ -392,6 +494,8 @@ class Parameters:
     line_lag: float = None
     line_slow_lag: float = None
     line_slow_share: float = None
+    pump_lag: float = None
+    pump_coupling: float = None
 
     def lines(self):
         kept, other = self.kept_band, self.check_band
@@ -407,9 +511,12 @@ class Parameters:
             f" last points and linearly in band {kept}'s delay between",
             f"# high_gap measured for bands {gaps}, the others from the steps of their bits",
             "# line_lag, line_slow_lag and line_slow_share: the stages see vctrl through two first-order lags in"
-            f" parallel, fitted to the delay change of band {kept}'s line (the bias nodes after a"
-            f" {LAG_STEP * 1e3:g} mV vctrl step with the line at rest, weighted by the line's delay per volt of vbn"
-            " and of vbp on its first edge from rest)",
+            f" parallel, fitted to the delay of every cycle of band {kept}'s line running at its lock point after a"
+            f" {LAG_STEP * 1e3:g} mV charge into vctrl floating on the loop capacitor, driven by vctrl as recorded",
+            "# pump_lag and pump_coupling: the pump adds pump_coupling (C/V) times vctrl less a copy of it through the"
+            " first-order lag pump_lag to the charge of each transfer, fitted to the forcing source's charge a cycle"
+            f" with the pfd at zero phase error after a {PUMP_STEP * 1e3:g} mV step of the forced vctrl at the lock"
+            " point; 0 and 0 when the charge settles within the step's own cycle",
             f"vdd {self.vdd:.6g}",
             f"vfast {self.vfast:.6f}",
             f"points {len(self.vctrl)}",
@@ -426,6 +533,8 @@ class Parameters:
         if self.line_lag is not None:
             lines += [f"line_lag {self.line_lag:.6e}", f"line_slow_lag {self.line_slow_lag:.6e}",
                       f"line_slow_share {self.line_slow_share:.6f}"]
+        if self.pump_lag is not None:
+            lines += [f"pump_lag {self.pump_lag:.6e}", f"pump_coupling {self.pump_coupling:.6e}"]
         lines.append("end")
         return lines
 
@@ -462,6 +571,12 @@ class Parameters:
             if not 0 < self.line_lag <= self.line_slow_lag or not 0 <= self.line_slow_share <= 1:
                 raise BlockError("the line lags must be positive, the slow one not the shorter, and its share within"
                                  " 0 to 1")
+        pump = (self.pump_lag, self.pump_coupling)
+        if any(value is not None for value in pump):
+            if any(value is None or not math.isfinite(value) for value in pump):
+                raise BlockError("pump_lag and pump_coupling must both be set and finite")
+            if self.pump_lag < 0 or (self.pump_lag == 0) != (self.pump_coupling == 0):
+                raise BlockError("pump_lag must be 0 or more, and 0 exactly when pump_coupling is 0")
 
     def delay_at(self, band, vctrl):
         """Line delay at a vctrl, linear between points as the model takes it."""
@@ -497,7 +612,7 @@ class Blocks:
         self.loaded = None
         self.runs = 0
         self.fast_delays, self.fast_gaps = {}, {}
-        self.columns, self.checks, self.lags = {}, {}, {}
+        self.columns, self.checks, self.lags, self.pumps = {}, {}, {}, {}
 
     def close(self):
         self.session.close()
@@ -691,9 +806,9 @@ class Blocks:
 
     # delay line
 
-    def line_deck(self, vfast, lag=False):
-        """The line and its bias at vfast; with lag, series sources shift vbn and vbp and step
-        vctrl, and the IP's wire loads sit on vbn and vbp."""
+    def line_deck(self, vfast):
+        """The line and its bias at vfast, the reference giving one rising edge, a fall and a
+        second rising edge."""
         vdd = self.vdd
         first = LINE_FIRST_EDGE
         edges = [first, first + DUTY * PERIOD, first + PERIOD, first + (1 + DUTY) * PERIOD]
@@ -710,13 +825,13 @@ class Blocks:
             f"vforce vctrl 0 dc {vfast:.6f}",
         ]
         lines += [f"vb{bit} b{bit} 0 dc 0" for bit in range(4)]
-        if lag:
-            lines = [line.replace(" vbn vbp ", " vbn_bias vbp_bias ").replace(" vctrl 0 ", " vctrl_force 0 ")
-                     for line in lines]
-            lines += ["vshift_n vbn vbn_bias dc 0", "vshift_p vbp vbp_bias dc 0",
-                      "vstep vctrl vctrl_force pulse(0 0 0 20p 20p 1 2)", "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f"]
-        lines.append("xline vdd 0 ref_line t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line")
-        lines.append("* t0 and t8 loaded as in the IP: a detector, two clock buffers, the pfd's input pair and the wire")
+        return "\n".join(lines + self.line_loads())
+
+    @staticmethod
+    def line_loads():
+        """The line from ref_line, with t0 and t8 loaded as in the IP."""
+        lines = ["xline vdd 0 ref_line t0 t1 t2 t3 t4 t5 t6 t7 t8 vbn vbp b0 b1 b2 b3 delay_line",
+                 "* t0 and t8 loaded as in the IP: a detector, two clock buffers, the pfd's input pair and the wire"]
         for tap, enable, wire in ((0, "0", "1f"), (8, "vdd", "4f")):
             lines += [f"xdet{tap} vdd 0 t{tap} {enable} p{tap} transition_detector",
                       f"cw_p{tap} p{tap} 0 {wire}",
@@ -726,14 +841,14 @@ class Blocks:
                       " pd=6.58 ps=6.58",
                       f"xpair{tap}_in_n pair{tap}_n t{tap} 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435"
                       " pd=3.58 ps=3.58",
-                      f"xpair{tap}_ck_p pair{tap} pair{tap}_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16"
-                      " pd=8.58 ps=8.58",
+                      f"xpair{tap}_ck_p pair{tap} pair{tap}_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16"
+                      " as=1.16 pd=8.58 ps=8.58",
                       f"xpair{tap}_ck_n pair{tap} pair{tap}_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58"
                       " pd=4.58 ps=4.58",
                       f"cw_pair{tap} pair{tap} 0 2f",
                       f"cw_buf{tap}a buf{tap}a 0 2f", f"cw_buf{tap}b buf{tap}b 0 2f",
                       f"cw_t{tap} t{tap} 0 8f"]
-        return "\n".join(lines)
+        return lines
 
     def line_sample(self, band, vctrl, estimate, gap=False):
         """Second edge from rest at one band and vctrl; estimate sets the run's length."""
@@ -763,40 +878,111 @@ class Blocks:
             delays[band], gaps[band] = self.line_sample(band, vfast, estimate, gap=True)
         return delays, gaps
 
-    def line_lag(self, band, vctrl, estimate, gain):
-        """Lags of the bias that band's line sees after a vctrl step at vctrl; estimate sets the
-        line runs' length and gain (s/V) is the table's slope there."""
-        self.load("lag", self.line_deck(vctrl, lag=True), levels=1)
-        for bit, level in enumerate(band_levels(band, self.vdd)):
-            self.alter(f"vb{bit}", level)
-        stop = LINE_FIRST_EDGE + LINE_REACH * estimate + LINE_MARGIN
+    def running_deck(self, band, vctrl, charge, start):
+        """The line running at vctrl from ref_buffer, vctrl floating on the loop filter beside the
+        pump with its switches off, and a charge into vctrl over LAG_CHARGE_WIDTH from start."""
+        vdd = self.vdd
+        current = charge / LAG_CHARGE_WIDTH
+        lines = [
+            f"vref ref_source 0 pulse(0 {vdd} {LAG_FIRST_EDGE:.6e} {EDGE:.2e} {EDGE:.2e} {DUTY * PERIOD - EDGE:.6e}"
+            f" {PERIOD:.6e})",
+            f"rsource ref_source ref_in {SOURCE_OHMS}",
+            "xref vdd 0 ref_in ref_line ref_div ref_buffer",
+            "xdiv vdd 0 ref_div clk_logic tspc_div2",
+            "cw_clk_logic clk_logic 0 20f",
+            "xbias vdd 0 nbias pbias bias",
+            "xlinebias vdd 0 vctrl vfast vbn vbp icp_n icp_p line_bias",
+            "xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump",
+            "xfilter vdd 0 vctrl hold vfast loop_filter",
+            "vhold hold 0 0",
+            "vup up_source 0 dc 0", f"vupb upb_source 0 dc {vdd}",
+            "vdn dn_source 0 dc 0", f"vdnb dnb_source 0 dc {vdd}",
+            "rup up_source up 2k", "rupb upb_source upb 2k", "rdn dn_source dn 2k", "rdnb dnb_source dnb 2k",
+            f"vforce vforce_node 0 dc {vctrl:.6f}",
+            f"rforce vforce_node vctrl {LAG_HOLD_OHMS:g}",
+            f"icharge 0 vctrl pulse(0 {current:.6e} {start:.6e} {CHARGE_EDGE:.2e} {CHARGE_EDGE:.2e}"
+            f" {LAG_CHARGE_WIDTH - CHARGE_EDGE:.6e} 1)",
+            "* the IP's wire loads",
+            "cw_vctrl vctrl 0 5f", "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f",
+        ]
+        lines += [f"vb{bit} b{bit} 0 dc {level}" for bit, level in enumerate(band_levels(band, vdd))]
+        return "\n".join(lines + self.line_loads())
 
-        def delay():
-            data = self.transient(stop, ["v(t0)", "v(t8)"])
-            return first_edge(data["time"], data["v(t0)"], data["v(t8)"], self.vdd)
+    def line_lag(self, band, vctrl, gain, cloop, ref_delay):
+        """Lags of the bias that band's line sees behind vctrl, running at vctrl; gain (s/V) is the
+        table's slope there, cloop sizes the charge and ref_delay places it after a t0 edge."""
+        flight = LAG_START_CYCLES + LAG_BASE_CYCLES
+        start = LAG_FIRST_EDGE + EDGE / 2 + ref_delay + flight * PERIOD + LAG_CHARGE_AFTER
+        self.load("lag", self.running_deck(band, vctrl, LAG_STEP * cloop, start), levels=1)
+        # the last cycle's t8 edge arrives within a line 20% longer than a period
+        stop = start + (LAG_CYCLES + 1.2) * PERIOD
+        used = cpu_seconds()
+        data = self.transient(stop, ["v(t0)", "v(t8)", "v(vctrl)"])
+        used = cpu_seconds() - used
+        time = data["time"]
+        edges, delays = cycle_delays(time, data["v(t0)"], data["v(t8)"], self.vdd, PERIOD)
+        if len(edges) <= flight + LAG_CYCLES:
+            raise BlockError(f"{len(edges)} line cycles recorded, {flight + LAG_CYCLES + 1} needed")
+        if not 0 < start - edges[flight] < PERIOD / 4:
+            raise BlockError(f"the charge starts {(start - edges[flight]) * 1e12:.0f} ps after its t0 edge")
 
-        base = delay()
-        per_volt = {}
-        for node in ("n", "p"):
-            self.alter(f"vshift_{node}", LAG_SHIFT)
-            per_volt[node] = (delay() - base) / LAG_SHIFT
-            self.alter(f"vshift_{node}", 0)
-
-        # the reference stays low, so the line rests from the operating point on
-        self.session.command("alter @vref[pwl] = [ 0 0 1 0 ]")
-        self.session.command(f"alter @vstep[pulse] = [ 0 {LAG_STEP:.6e} {LAG_START:.6e} 20p 20p 1 2 ]")
-        data = self.transient(LAG_STOP, ["v(vbn)", "v(vbp)"], step=LAG_MAX_STEP)
-        time, change = lag_response(data["time"], data["v(vbn)"], data["v(vbp)"], LAG_START, per_volt["n"],
-                                    per_volt["p"])
-        fast, slow, share, final = lag_fit(time, change)
-        static = gain * LAG_STEP
-        self.log.append(f"line lag of band {band} at vctrl {vctrl:.3f} V: {per_volt['n'] * 1e9:.3f} ps/mV of vbn,"
-                        f" {per_volt['p'] * 1e9:.3f} ps/mV of vbp; {fast * 1e9:.2f} ns, {share * 100:.1f}%"
-                        f" at {slow * 1e9:.1f} ns; {final * 1e12:.1f} ps for the {LAG_STEP * 1e3:g} mV step against"
-                        f" {static * 1e12:.1f} ps from the table")
-        if not abs(final - static) <= LAG_GAIN_TOLERANCE * abs(static):
-            raise BlockError(f"the lag step moves the line {final * 1e12:.1f} ps, the table {static * 1e12:.1f} ps")
+        base = float(np.mean(delays[LAG_START_CYCLES:flight]))
+        cycles = slice(flight, flight + LAG_CYCLES + 1)
+        change = delays[cycles] - base
+        entries = edges[cycles, None] + delays[cycles, None] * np.arange(8)[None, :] / 8
+        kept = time >= start
+        fast, slow, share, fitted = lag_fit(time[kept], data["v(vctrl)"][kept], entries, change)
+        moved = float(data["v(vctrl)"][-1] - np.interp(start, time, data["v(vctrl)"]))
+        self.log.append(f"line lag of band {band} running at vctrl {vctrl:.3f} V: a {moved * 1e3:.2f} mV charge"
+                        f" moves the delay {change[-1] * 1e12:.1f} ps over {LAG_CYCLES} cycles; {fast * 1e9:.2f} ns,"
+                        f" {share * 100:.1f}% at {slow * 1e9:.1f} ns; gain {fitted * 1e9:.3f} ps/mV against"
+                        f" {gain * 1e9:.3f} ps/mV from the table; {used / 60:.2f} CPU minutes")
+        if not abs(fitted - gain) <= LAG_GAIN_TOLERANCE * abs(gain):
+            raise BlockError(f"the running line's gain is {fitted * 1e9:.3f} ps/mV, the table's {gain * 1e9:.3f} ps/mV")
         return fast, slow, share
+
+    def pump_settling(self, vctrl):
+        """Lag and coupling of the pump's charge a cycle after a vctrl step at vctrl."""
+        vdd = self.vdd
+        last = PUMP_STEP_CYCLE + PUMP_AFTER
+        edges = PUMP_FIRST_EDGE + EDGE / 2 + np.arange(PUMP_START_CYCLES, last + 1) * PERIOD
+        step_time = edges[PUMP_BEFORE] + PERIOD / 4
+        clock = f"pulse(0 {vdd} {PUMP_FIRST_EDGE:.6e} {EDGE:.2e} {EDGE:.2e} {DUTY * PERIOD - EDGE:.6e} {PERIOD:.6e})"
+        body = "\n".join([
+            "xbias vdd 0 nbias pbias bias",
+            f"vforce vctrl 0 pwl(0 {vctrl:.6f} {step_time:.6e} {vctrl:.6f} {step_time + PUMP_STEP_RAMP:.6e}"
+            f" {vctrl + PUMP_STEP:.6f})",
+            "xlinebias vdd 0 vctrl vfast vbn vbp icp_n icp_p line_bias",
+            "cvbn vbn 0 100f", "cvbp vbp 0 100f",
+            "xpump vdd 0 up upb dn dnb vctrl icp_n icp_p nbias charge_pump",
+            "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
+            "xfilter vdd 0 vctrl filter_hold vfast loop_filter",
+            "vfilter_hold filter_hold 0 0",
+            f"vref ref_source 0 {clock}", f"rref ref_source ref {TAP_OHMS}",
+            f"vfb fb_source 0 {clock}", f"rfb fb_source fb {TAP_OHMS}",
+            f"vhold hold_source 0 {pwl([PFD_HOLD_FALL], vdd, start_high=True, edge=0.2e-9)}",
+            "rhold hold_source hold 1k",
+            "* the IP's wire loads",
+            "cw_up up 0 3f", "cw_upb upb 0 3f", "cw_dn dn 0 3f", "cw_dnb dnb 0 3f",
+            "cw_vctrl vctrl 0 5f", "cw_vbn vbn 0 10f", "cw_vbp vbp 0 10f",
+        ])
+        self.load("settle", body)
+        used = cpu_seconds()
+        data = self.transient(edges[-1] + PERIOD, ["vforce#branch"])
+        used = cpu_seconds() - used
+        # the forcing source takes what the pump puts into vctrl
+        charges = cycle_charges(data["time"], data["vforce#branch"], edges, PERIOD)
+        before, after = charges[:PUMP_BEFORE], charges[PUMP_BEFORE + 1:]
+        self.log.append(f"pump at vctrl {vctrl:.3f} V ({used / 60:.2f} CPU minutes): {np.mean(before) * 1e15:.4f} fC"
+                        f" a cycle before a {PUMP_STEP * 1e3:g} mV step, then (fC) "
+                        + " ".join(f"{value * 1e15:.3f}" for value in after))
+        lag, coupling, fit = pump_settling(after, PUMP_STEP, float(edges[PUMP_BEFORE + 1] - step_time), PERIOD)
+        if fit is None:
+            self.log.append("the pump's charge settled within the step's own cycle")
+        else:
+            self.log.append(f"pump settling: {fit.tau * 1e9:.2f} ns to {fit.final * 1e15:.4f} fC a cycle,"
+                            f" {fit.residual * 100:.1f}% residual, coupling {coupling * 1e12:.4f} pC/V")
+        return lag, coupling
 
     # the IP at x4
 
@@ -947,8 +1133,11 @@ class Blocks:
             index = int(np.clip(np.searchsorted(points, at, side="right") - 1, 0, len(points) - 2))
             below, above = points[index], points[index + 1]
             gain = (column[above] - column[below]) / (above - below)
-            self.lags[band, at] = self.line_lag(band, at, self.estimate(column, at), gain)
+            self.lags[band, at] = self.line_lag(band, at, gain, parameters.cloop, parameters.ref_delay)
         line_lag, line_slow_lag, line_slow_share = self.lags[band, at]
+        if at not in self.pumps:
+            self.pumps[at] = self.pump_settling(at)
+        pump_lag, pump_coupling = self.pumps[at]
 
         iup, idn = self.pump_currents(points)
         mismatch = np.max(np.abs(iup - idn) / (iup + idn) * 2)
@@ -957,7 +1146,8 @@ class Blocks:
         gap_measured = np.array([each in self.fast_gaps for each in range(BANDS)])
         return dataclasses.replace(parameters, vctrl=points, delay=delay, measured=measured, high_gap=gaps_fast,
                                    gap_measured=gap_measured, kept_band=band, check_band=other, iup=iup, idn=idn,
-                                   line_lag=line_lag, line_slow_lag=line_slow_lag, line_slow_share=line_slow_share)
+                                   line_lag=line_lag, line_slow_lag=line_slow_lag, line_slow_share=line_slow_share,
+                                   pump_lag=pump_lag, pump_coupling=pump_coupling)
 
     @staticmethod
     def estimate(column, point):

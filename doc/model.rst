@@ -20,6 +20,8 @@ Delay line
 
    Each step of vctrl adds its opposite to both gaps g_f and g_s, which then
    decay. τ_f is line_lag, τ_s is line_slow_lag and s is line_slow_share.
+   They are fitted with the line running at its lock point, so they hold the
+   bias nodes' response to the line's own current pulses as well as to vctrl.
 
 PFD, pump and loop capacitor
    While hold is high, vctrl is tied to vfast and the PFD is held. After hold
@@ -27,9 +29,15 @@ PFD, pump and loop capacitor
    compared with t0 of edge n + 1. The leading edge starts its current and
    both currents stop overlap after the later edge. A cycle moves vctrl by::
 
-      Δvctrl = (iup(vctrl) · t_up − idn(vctrl) · t_dn) / cloop
+      Δvctrl = (iup(vctrl) · t_up − idn(vctrl) · t_dn + k (vctrl − v_p)) / cloop
 
    where t_up and t_dn are the two pulse widths. vctrl rises when t8 is late.
+   v_p is a copy of vctrl through a first-order lag of τ_p, kept with a gap
+   that each step of vctrl widens and that decays exactly between steps, as
+   the line's. It stands for the pump's replica trim loop and dummy-node
+   buffer, which follow vctrl late and move charge until they catch up. k is
+   pump_coupling and τ_p is pump_lag. Without the two keys the term is left
+   out.
 
 Phase sampler
    A level sampler, as phase_sampler: early when t0 is still low W after t8,
@@ -84,9 +92,27 @@ Parameters
      - path delays of the IP
      - one transient of guisca_analog from ×1 to ×4 at the kept band
    * - line_lag, line_slow_lag, line_slow_share
-     - lag of the bias that the stages see behind vctrl
-     - a 5 mV vctrl step with the line at rest, the bias nodes weighted by the
-       line's delay per volt of vbn and vbp
+     - lags (s) of the bias that the stages see behind vctrl, and the slow
+       lag's share
+     - the kept band's line running at its lock point from ref_buffer at
+       200 MHz with its tap loads, vctrl floating on the loop filter beside
+       line_bias and the pump with its switches off; a pump-like charge of
+       about 10 mV just after a t0 edge, then the delay of each of 60 cycles.
+       The fit is driven by vctrl as recorded and takes each cycle's delay
+       as the mean over the eight stages' entry times, as the model does. Its
+       gain must lie within 30% of the table's slope
+   * - pump_lag, pump_coupling
+     - lag (s) of the pump's copy of vctrl, and the charge (C) that each
+       transfer gains per volt of vctrl above that copy
+     - charge_pump, pfd, line_bias, bias and loop_filter with hold low, vctrl
+       forced at the lock point, the pfd's ref and fb on the same 200 MHz
+       edges; a 10 mV step of the forcing source a quarter period after an
+       edge, and its charge over each cycle centred on an edge. An exponential
+       with its own final value is fitted to the 40 cycles after the step's
+       own, and its amplitude per volt of the step, taken back to the step
+       through the fitted lag, is the coupling. A record that stays within
+       2 fC/V of its mean gives 0 and 0; one that no exponential fits within
+       10% fails
 
 Checks
 ------

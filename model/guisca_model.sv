@@ -38,6 +38,8 @@ module guisca_model (
   real line_lag = 0.0;
   real line_slow_lag = 0.0;
   real line_slow_share = 0.0;
+  real pump_lag = 0.0;
+  real pump_coupling = 0.0;
   int  points;
   real vpoint[MAX_POINTS];
   real delay_table[BANDS * MAX_POINTS];
@@ -81,6 +83,7 @@ module guisca_model (
     int seen_ref_delay, seen_div_delay, seen_detector, seen_pulse, seen_combiner, seen_retime;
     int seen_release;
     int seen_line_lag, seen_slow_lag, seen_slow_share;
+    int seen_pump_lag, seen_pump_coupling;
     int seen_end;
     bit seen_vpoint[MAX_POINTS];
     bit seen_delay[BANDS * MAX_POINTS];
@@ -99,6 +102,7 @@ module guisca_model (
     {seen_ref_delay, seen_div_delay, seen_detector, seen_pulse, seen_combiner, seen_retime} = 0;
     seen_release = 0;
     {seen_line_lag, seen_slow_lag, seen_slow_share} = 0;
+    {seen_pump_lag, seen_pump_coupling} = 0;
     seen_end = 0;
     for (int i = 0; i < MAX_POINTS; i++) begin
       seen_vpoint[i] = 0;
@@ -132,6 +136,8 @@ module guisca_model (
       else if (key == "line_lag") scalar(text, line_lag, seen_line_lag);
       else if (key == "line_slow_lag") scalar(text, line_slow_lag, seen_slow_lag);
       else if (key == "line_slow_share") scalar(text, line_slow_share, seen_slow_share);
+      else if (key == "pump_lag") scalar(text, pump_lag, seen_pump_lag);
+      else if (key == "pump_coupling") scalar(text, pump_coupling, seen_pump_coupling);
       else if (key == "points") begin
         if ($sscanf(text, "%s %d %s", key, item, extra) != 2) garbled(text);
         if (seen_points != 0 || item < 3 || item > MAX_POINTS) garbled(text);
@@ -189,6 +195,9 @@ module guisca_model (
     // without the three lag keys the stages see vctrl at once
     if (seen_line_lag + seen_slow_lag + seen_slow_share != 0 && seen_line_lag + seen_slow_lag + seen_slow_share != 3)
       $fatal(1, "guisca_model: %s needs line_lag, line_slow_lag and line_slow_share together", params_path);
+    // without the two pump keys each transfer's charge is the currents' alone
+    if (seen_pump_lag != seen_pump_coupling)
+      $fatal(1, "guisca_model: %s needs pump_lag and pump_coupling together", params_path);
     for (int i = 0; i < MAX_POINTS; i++) begin
       if ((i < points) != seen_vpoint[i])
         $fatal(1, "guisca_model: %s vctrl %0d missing or beyond points", params_path, i);
@@ -216,6 +225,8 @@ module guisca_model (
       $fatal(1, "guisca_model: %s negative delay", params_path);
     if (line_lag < 0 || line_slow_lag < line_lag || line_slow_share < 0 || line_slow_share > 1)
       $fatal(1, "guisca_model: %s line lags out of order or slow share outside 0 to 1", params_path);
+    if (pump_lag < 0 || (pump_lag == 0) != (pump_coupling == 0))
+      $fatal(1, "guisca_model: %s pump_lag negative, or 0 with a pump_coupling", params_path);
   endtask
 
   // tables
@@ -247,13 +258,16 @@ module guisca_model (
     return interpolate(idn[i], idn[i+1], i, v);
   endfunction
 
-  // line bias
+  // line bias and pump
   // The stages see vctrl through the bias of their current sources, which follows it as two
-  // first-order lags in parallel. Each gap holds how far its lag stood from vctrl at gap_time.
-  // vctrl moves only in steps, so between them the gaps decay exactly.
+  // first-order lags in parallel, and the pump's charge departs from its currents' in
+  // proportion to how far a copy of vctrl through a third lag trails it. Each gap holds how far
+  // its lag stood from vctrl at gap_time. vctrl moves only in steps, so between them the gaps
+  // decay exactly.
 
   real gap_fast = 0.0;
   real gap_slow = 0.0;
+  real gap_pump = 0.0;
   real gap_time = 0.0;
 
   function automatic real decayed(input real gap, input real tau, input real span);
@@ -266,10 +280,15 @@ module guisca_model (
            + line_slow_share * decayed(gap_slow, line_slow_lag, span);
   endfunction
 
+  function automatic real pump_charge();
+    return -pump_coupling * decayed(gap_pump, pump_lag, now() - gap_time);
+  endfunction
+
   task automatic move_vctrl(input real value);
     real span = now() - gap_time;
     gap_fast = decayed(gap_fast, line_lag, span) + vctrl - value;
     gap_slow = decayed(gap_slow, line_slow_lag, span) + vctrl - value;
+    gap_pump = decayed(gap_pump, pump_lag, span) + vctrl - value;
     gap_time = now();
     vctrl = value;
   endtask
@@ -453,7 +472,7 @@ module guisca_model (
     real charge, moved;
     #(overlap * PS);
     if (up && dn && !hold_sync) begin
-      charge = up_current(vctrl) * (now() - up_start) - down_current(vctrl) * (now() - dn_start);
+      charge = up_current(vctrl) * (now() - up_start) - down_current(vctrl) * (now() - dn_start) + pump_charge();
       moved = vctrl + charge / cloop;
       if (moved < 0.0) moved = 0.0;
       if (moved > vdd) moved = vdd;

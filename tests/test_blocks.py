@@ -81,113 +81,216 @@ class SecondEdge(unittest.TestCase):
             blocks.second_edge(time[cut], t0[cut], t8[cut], VDD, gap=True)
 
 
-class FirstEdge(unittest.TestCase):
-    def test_known_delay(self):
-        time = grid(12e-9)
-        t0 = clock(time, [0.1e-9, 5.1e-9], [2.6e-9, 7.6e-9])
-        t8 = clock(time, [0.1e-9 + 5.14e-9, 5.1e-9 + 5.04e-9], [2.6e-9 + 5.14e-9])
-        self.assertAlmostEqual(blocks.first_edge(time, t0, t8, VDD), 5.14e-9, delta=2e-12)
+def running_line(delays, first=0.3e-9):
+    """A line running from rest: t0 every period, t8 the given delay after each t0 edge."""
+    rises0 = [first + cycle * PERIOD for cycle in range(len(delays))]
+    time = grid(rises0[-1] + max(delays) + 1e-9)
+    t0 = clock(time, rises0, [edge + PERIOD / 2 for edge in rises0])
+    rises8 = [edge + delay for edge, delay in zip(rises0, delays)]
+    t8 = clock(time, rises8, [edge + PERIOD / 2 for edge in rises8])
+    return time, t0, t8
 
-    def test_edge_before_t0_ignored(self):
-        time = grid(8e-9)
-        t0 = clock(time, [1.0e-9], [])
-        t8 = clock(time, [0.3e-9, 5.7e-9], [0.6e-9])
-        self.assertAlmostEqual(blocks.first_edge(time, t0, t8, VDD), 4.7e-9, delta=2e-12)
 
-    def test_missing_edges(self):
-        time = grid(8e-9)
-        t0 = clock(time, [1.0e-9], [])
+class CycleDelays(unittest.TestCase):
+    def test_known_delays(self):
+        delays = [5.13e-9, 5.02e-9, 4.95e-9, 4.91e-9, 5.2e-9]
+        time, t0, t8 = running_line(delays)
+        edges, found = blocks.cycle_delays(time, t0, t8, VDD, PERIOD)
+        np.testing.assert_allclose(found, delays, atol=2e-12)
+        np.testing.assert_allclose(np.diff(edges), PERIOD, atol=2e-12)
+
+    def test_last_edges_not_through(self):
+        time, t0, t8 = running_line([5.0e-9] * 6)
+        kept = time < 0.3e-9 + 4 * PERIOD + 5.0e-9 - 0.1e-9
+        edges, found = blocks.cycle_delays(time[kept], t0[kept], t8[kept], VDD, PERIOD)
+        self.assertEqual(len(found), 4)
+        np.testing.assert_allclose(found, 5.0e-9, atol=2e-12)
+
+    def test_lost_or_swapped_edges(self):
+        time, t0, t8 = running_line([5.0e-9] * 6)
         with self.assertRaises(blocks.BlockError):
-            blocks.first_edge(time, t0, np.zeros_like(time), VDD)
+            blocks.cycle_delays(time, t0, np.where(time > 18e-9, 0.0, t8), VDD, PERIOD)
         with self.assertRaises(blocks.BlockError):
-            blocks.first_edge(time, np.zeros_like(time), t0, VDD)
+            blocks.cycle_delays(time, t8, t0, VDD, PERIOD)
+
+    def test_garbled(self):
+        time, t0, t8 = running_line([5.0e-9] * 4)
+        for args in ((time, t0[:-1], t8), (time[::-1], t0, t8), (time, np.where(time > 9e-9, np.nan, t0), t8)):
+            with self.assertRaises(blocks.BlockError):
+                blocks.cycle_delays(*args, VDD, PERIOD)
 
 
-def two_lags(time, fast, slow, share, final):
-    return final * (1 - (1 - share) * np.exp(-time / fast) - share * np.exp(-time / slow))
+def steps(time, start, changes):
+    """A level from start that changes by each (time, size) pair, as an exact step."""
+    level = np.full_like(time, start)
+    for at, size in changes:
+        level = level + np.where(time >= at, size, 0.0)
+    return level
 
 
-def simulator_times(stop=198e-9):
-    """Dense just after the step and then 0.5 ns apart, as the quiet run's time points."""
-    return np.concatenate([np.linspace(0, 1e-9, 50, endpoint=False), np.arange(1e-9, stop, 0.5e-9)])
+def lag_of_steps(time, changes, tau):
+    """The change of a first-order lag of tau driven by exact steps."""
+    out = np.zeros_like(time)
+    for at, size in changes:
+        since = np.maximum(time - at, 0.0)
+        out = out + size * (1 - np.exp(-since / tau))
+    return out
+
+
+def lag_record(fast, slow, share, gain, changes, cycles=61, delay=5e-9, noise=0.0):
+    """vctrl record and cycle delay changes of a line whose stages see vctrl through two lags in
+    parallel; the first change lands 50 ps after t0 of cycle 0."""
+    start = 1e-9 + 50e-12
+    changes = [(start + at, size) for at, size in changes]
+    time = np.unique(np.concatenate([np.arange(start, start + (cycles + 1) * PERIOD + 2e-9, 25e-12),
+                                     [at + 1e-15 for at, _ in changes]]))
+    vctrl = steps(time, 0.73, [(at + 1e-15, size) for at, size in changes])
+    edges = 1e-9 + np.arange(cycles) * PERIOD
+    entries = edges[:, None] + delay * np.arange(8)[None, :] / 8
+    bias = ((1 - share) * lag_of_steps(entries, changes, fast) + share * lag_of_steps(entries, changes, slow))
+    change = gain * bias.mean(axis=1)
+    change = change + noise * np.random.default_rng(7).standard_normal(cycles)
+    return time, vctrl, entries, change
+
+
+class Lagged(unittest.TestCase):
+    def test_step_and_ramp(self):
+        time = np.array([0.0, 2e-9, 2e-9 + 1e-15, 40e-9])
+        grid, out = blocks.lagged(time, np.array([0.0, 0.0, 1.0, 1.0]), [3e-9, 12e-9])
+        # the step becomes a ramp across the grid interval that holds it
+        middle = 2e-9 + blocks.LAG_SAMPLE / 2
+        for row, tau in zip(out, (3e-9, 12e-9)):
+            expected = 1 - np.exp(-np.maximum(grid - middle, 0) / tau)
+            np.testing.assert_allclose(row, expected, atol=5e-4)
+        time = np.array([0.0, 20e-9])
+        grid, out = blocks.lagged(time, np.array([0.0, 2.0]), [4e-9])
+        # a ramp of slope m trails by m tau once settled
+        expected = 1e8 * (grid - 4e-9 * (1 - np.exp(-grid / 4e-9)))
+        np.testing.assert_allclose(out[0], expected, atol=1e-9)
 
 
 class LagFit(unittest.TestCase):
-    def check(self, fast, slow, share, final):
-        time = simulator_times()
-        result = blocks.lag_fit(time, two_lags(time, fast, slow, share, final))
-        self.assertAlmostEqual(result[0], fast, delta=0.02 * fast)
-        self.assertAlmostEqual(result[1], slow, delta=0.02 * slow)
-        self.assertAlmostEqual(result[2], share, delta=0.005)
-        self.assertAlmostEqual(result[3], final, delta=0.005 * abs(final))
+    def check(self, fast, slow, share, gain, changes, noise=0.0, tolerance=0.03):
+        record = lag_record(fast, slow, share, gain, changes, noise=noise)
+        result = blocks.lag_fit(*record)
+        self.assertAlmostEqual(result[0], fast, delta=tolerance * fast)
+        self.assertAlmostEqual(result[1], slow, delta=tolerance * slow)
+        self.assertAlmostEqual(result[2], share, delta=tolerance)
+        self.assertAlmostEqual(result[3], gain, delta=tolerance * abs(gain))
 
     def test_known_lags(self):
-        self.check(3.8e-9, 60e-9, 0.12, -40e-12)
+        self.check(3.6e-9, 64e-9, 0.10, -8.86e-9, [(0.0, 10e-3)])
 
-    def test_slow_part_larger(self):
-        # a swap of the parts or of the share shows here
-        self.check(10e-9, 30e-9, 0.8, 20e-12)
-        self.check(1e-9, 100e-9, 0.3, 1e-12)
+    def test_slow_part_larger_and_rising(self):
+        # a swap of the parts, of the share or of the sign shows here
+        self.check(8e-9, 30e-9, 0.7, 5e-9, [(0.0, 10e-3)])
+        self.check(2e-9, 100e-9, 0.3, -8e-9, [(0.0, -5e-3)])
 
-    def test_single_lag(self):
-        time = simulator_times()
-        change = two_lags(time, 5e-9, 5e-9, 0.0, 30e-12)
-        fast, slow, share, final = blocks.lag_fit(time, change)
-        np.testing.assert_allclose(two_lags(time, fast, slow, share, final), change, atol=0.003 * 30e-12)
+    def test_driven_by_the_recorded_vctrl(self):
+        # vctrl itself moves on after the charge; a fit to a plain step would take that as a lag
+        self.check(3.6e-9, 64e-9, 0.10, -8.86e-9, [(0.0, 10e-3), (30e-9, 1.5e-3), (90e-9, -0.8e-3)])
+
+    def test_edge_noise(self):
+        # 2.7 ps of edge noise a cycle leaves the slow tenth loosely placed, but not the response
+        clean = lag_record(3.6e-9, 64e-9, 0.10, -8.86e-9, [(0.0, 10e-3)])
+        time, vctrl, entries, _ = clean
+        fast, slow, share, gain = blocks.lag_fit(*lag_record(3.6e-9, 64e-9, 0.10, -8.86e-9, [(0.0, 10e-3)],
+                                                             noise=2.7e-12))
+        self.assertAlmostEqual(fast, 3.6e-9, delta=0.15 * 3.6e-9)
+        self.assertAlmostEqual(gain, -8.86e-9, delta=0.03 * 8.86e-9)
+        fitted = lag_record(fast, slow, share, gain, [(0.0, 10e-3)])[3]
+        self.assertLess(np.sqrt(np.mean((fitted - clean[3]) ** 2)), 1.5e-12)
 
     def test_overshoot_is_not_two_lags(self):
-        time = simulator_times()
+        time, vctrl, entries, change = lag_record(3.6e-9, 64e-9, 0.1, -8.86e-9, [(0.0, 10e-3)])
+        since = entries[:, 0] - entries[0, 0]
         with self.assertRaises(blocks.BlockError):
-            blocks.lag_fit(time, 1 - 1.5 * np.exp(-time / 4e-9) + 0.5 * np.exp(-time / 40e-9))
+            blocks.lag_fit(time, vctrl, entries, change * (1 + np.exp(-since / 30e-9)))
 
     def test_lags_beyond_the_grids(self):
-        time = simulator_times()
         with self.assertRaises(blocks.BlockError):
-            blocks.lag_fit(time, two_lags(time, 0.05e-9, 60e-9, 0.1, 1.0))
+            blocks.lag_fit(*lag_record(0.05e-9, 60e-9, 0.1, -8e-9, [(0.0, 10e-3)]))
         with self.assertRaises(blocks.BlockError):
-            blocks.lag_fit(time, two_lags(time, 3e-9, 10e-6, 0.95, 1.0))
+            blocks.lag_fit(*lag_record(3e-9, 10e-6, 0.95, -8e-9, [(0.0, 10e-3)]))
 
     def test_garbled(self):
-        time = simulator_times()
-        change = two_lags(time, 3.8e-9, 60e-9, 0.12, 1.0)
-        for bad_time, bad_change in ((time[:10], change[:10]), (time, change[:-1]), (time[::-1], change),
-                                     (time - 1e-9, change), (time, np.where(time > 5e-9, np.nan, change)),
-                                     (time, np.zeros_like(change)), (np.linspace(0, 1e-9, 40), change[:40])):
+        time, vctrl, entries, change = lag_record(3.6e-9, 64e-9, 0.1, -8.86e-9, [(0.0, 10e-3)])
+        for args in ((time, vctrl[:-1], entries, change), (time[::-1], vctrl, entries, change),
+                     (time, vctrl, entries[:10], change[:10]), (time, vctrl, entries, change[:-1]),
+                     (time, vctrl, entries + 20e-9, change), (time, np.full_like(vctrl, 0.73), entries, change),
+                     (time, vctrl, entries, np.where(change < -50e-12, np.nan, change)),
+                     (time, vctrl, entries, np.zeros_like(change))):
             with self.assertRaises(blocks.BlockError):
-                blocks.lag_fit(bad_time, bad_change)
+                blocks.lag_fit(*args)
 
 
-class LagResponse(unittest.TestCase):
+def pump_current(time, charges, base=2e-6):
+    """A steady current with a 0.25 ns pulse of each charge 0.2 ns after each edge."""
+    current = np.full_like(time, base)
+    for cycle, charge in enumerate(charges):
+        start = 1e-9 + cycle * PERIOD + 0.2e-9
+        current = current + np.where((time >= start) & (time < start + 0.25e-9), charge / 0.25e-9, 0.0)
+    return current
+
+
+class CycleCharges(unittest.TestCase):
+    def test_known_charges(self):
+        time = np.arange(0.0, 60e-9, 5e-12)
+        charges = [1e-15, -2e-15, 0.5e-15, 3e-15]
+        edges = 1e-9 + np.arange(1, 4) * PERIOD
+        found = blocks.cycle_charges(time, pump_current(time, charges), edges, PERIOD)
+        np.testing.assert_allclose(found, np.array(charges[1:]) + 2e-6 * PERIOD, atol=0.05e-15)
+
+    def test_garbled(self):
+        time = np.arange(0.0, 30e-9, 5e-12)
+        current = pump_current(time, [1e-15] * 5)
+        edges = 1e-9 + np.arange(1, 4) * PERIOD
+        for args in ((time, current[:-1], edges), (time[::-1], current, edges), (time, current, edges[::-1]),
+                     (time, np.where(time > 10e-9, np.nan, current), edges), (time, current, edges + 20e-9),
+                     (time, current, np.array([]))):
+            with self.assertRaises(blocks.BlockError):
+                blocks.cycle_charges(*args, PERIOD)
+
+
+def settling_record(tau, amplitude, final=0.03e-15, cycles=40):
+    return final + amplitude * np.exp(-np.arange(cycles) * PERIOD / tau)
+
+
+class PumpSettling(unittest.TestCase):
     def test_known_answer(self):
-        time = np.linspace(0, 10e-9, 101)
-        vbn = np.where(time > 2e-9, 0.890 + 2e-3, 0.890)
-        vbp = np.where(time > 2e-9, 0.789 - 4e-3, 0.789)
-        after, change = blocks.lag_response(time, vbn, vbp, 2e-9, -8.6e-9, 5.7e-9)
-        self.assertAlmostEqual(after[0], 0.1e-9, delta=1e-15)
-        np.testing.assert_allclose(change, -8.6e-9 * 2e-3 - 5.7e-9 * 4e-3, rtol=1e-9)
-        # swapped sensitivities give another answer
-        _, swapped = blocks.lag_response(time, vbn, vbp, 2e-9, 5.7e-9, -8.6e-9)
-        self.assertGreater(abs(swapped[-1] - change[-1]), 10e-12)
+        lag, coupling, fit = blocks.pump_settling(settling_record(12e-9, -0.9e-15), 10e-3, 3.75e-9, PERIOD)
+        self.assertAlmostEqual(lag, 12e-9, delta=0.02 * 12e-9)
+        expected = -0.9e-15 / 10e-3 * np.exp(3.75e-9 / 12e-9)
+        self.assertAlmostEqual(coupling, expected, delta=0.02 * abs(expected))
+        self.assertAlmostEqual(fit.final, 0.03e-15, delta=0.001e-15)
+
+    def test_sign_and_size(self):
+        # a rising charge after a falling step is a negative coupling, and the step's size divides
+        _, rising, _ = blocks.pump_settling(settling_record(8e-9, 0.4e-15), 10e-3, 3.75e-9, PERIOD)
+        _, falling, _ = blocks.pump_settling(settling_record(8e-9, 0.4e-15), -5e-3, 3.75e-9, PERIOD)
+        self.assertGreater(rising, 0)
+        self.assertAlmostEqual(falling, -2 * rising, delta=0.02 * abs(rising))
+        slow, _, _ = blocks.pump_settling(settling_record(16e-9, 0.4e-15), 10e-3, 3.75e-9, PERIOD)
+        self.assertAlmostEqual(slow, 16e-9, delta=0.02 * 16e-9)
+
+    def test_settled_in_the_step_cycle(self):
+        record = np.full(40, 0.03e-15) + 0.005e-15 * np.sin(np.arange(40))
+        self.assertEqual(blocks.pump_settling(record, 10e-3, 3.75e-9, PERIOD), (0.0, 0.0, None))
+
+    def test_recorded_tt_pump(self):
+        # the tt pump's charge after a 10 mV step dips and then swings back over about 20 cycles,
+        # which one exponential does not fit
+        charges = np.loadtxt(CASES / "pump_settling_tt.txt")
+        with self.assertRaises(blocks.BlockError):
+            blocks.pump_settling(charges, 10e-3, 3.785e-9, PERIOD)
 
     def test_garbled(self):
-        time = np.linspace(0, 10e-9, 101)
-        level = np.full_like(time, 0.8)
-        for args in ((time, level[:-1], level, 2e-9), (time, level, level, 12e-9), (time, level, level, -1e-9),
-                     (time[::-1], level, level, 2e-9), (time, np.where(time > 5e-9, np.nan, level), level, 2e-9)):
+        record = settling_record(12e-9, -0.9e-15)
+        for args in ((record[:20], 10e-3, 3.75e-9), (np.where(record > 0, np.nan, record), 10e-3, 3.75e-9),
+                     ("0.1 0.2", 10e-3, 3.75e-9), (record, 0.0, 3.75e-9), (record, 10e-3, -1e-9),
+                     (record, float("nan"), 3.75e-9), ([], 10e-3, 3.75e-9)):
             with self.assertRaises(blocks.BlockError):
-                blocks.lag_response(*args, -8.6e-9, 5.7e-9)
-        with self.assertRaises(blocks.BlockError):
-            blocks.lag_response(time, level, level, 2e-9, float("nan"), 5.7e-9)
-
-    def test_recorded_tt_run(self):
-        # the edges of the running line after a -5 mV step, simulated with a 5 ps step limit,
-        # fit 3.76 ns, 12.5% at 62 ns
-        time, vbn, vbp = np.loadtxt(CASES / "lag_bias_tt.txt", unpack=True)
-        fast, slow, share, final = blocks.lag_fit(*blocks.lag_response(time, vbn, vbp, 2e-9, -8.591e-9, 5.741e-9))
-        self.assertAlmostEqual(fast, 3.76e-9, delta=0.1 * 3.76e-9)
-        self.assertAlmostEqual(slow, 62e-9, delta=0.15 * 62e-9)
-        self.assertAlmostEqual(share, 0.125, delta=0.02)
-        self.assertAlmostEqual(final, -39.5e-12, delta=2e-12)
+                blocks.pump_settling(*args, PERIOD)
 
 
 class BandSums(unittest.TestCase):
@@ -355,6 +458,11 @@ def with_lag(item, fast=3.8e-9, slow=61e-9, share=0.115):
     return item
 
 
+def with_pump(item, lag=12e-9, coupling=-0.12e-12):
+    item.pump_lag, item.pump_coupling = lag, coupling
+    return item
+
+
 def read_keys(text):
     keys = {}
     for line in text.splitlines():
@@ -403,6 +511,22 @@ class ParameterFile(unittest.TestCase):
                                   (61e-9, 3.8e-9, 0.1), (3.8e-9, 61e-9, 1.2), (3.8e-9, 61e-9, -0.1)):
             with self.assertRaises(blocks.BlockError):
                 with_lag(parameters(), fast, slow, share).check()
+
+    def test_pump_keys(self):
+        keys = read_keys("\n".join(with_lag(parameters()).lines()))
+        self.assertNotIn("pump_lag", keys)
+        lines = with_pump(with_lag(parameters())).lines()
+        self.assertEqual(lines[-3:], ["pump_lag 1.200000e-08", "pump_coupling -1.200000e-13", "end"])
+        self.assertEqual(with_pump(parameters(), 0.0, 0.0).lines()[-3:], ["pump_lag 0.000000e+00",
+                                                                          "pump_coupling 0.000000e+00", "end"])
+        with tempfile.TemporaryDirectory() as folder:
+            with_pump(parameters()).write(pathlib.Path(folder) / "params.txt")
+
+    def test_bad_pump(self):
+        for lag, coupling in ((12e-9, None), (None, -0.1e-12), (float("nan"), -0.1e-12), (-1e-9, -0.1e-12),
+                              (0.0, -0.1e-12), (12e-9, 0.0), (12e-9, float("inf"))):
+            with self.subTest(lag=lag, coupling=coupling), self.assertRaises(blocks.BlockError):
+                with_pump(parameters(), lag, coupling).check()
 
     def test_table_lookups(self):
         item = parameters()

@@ -113,6 +113,10 @@ def lagged(lines, fast, slow, share):
     return lines[:-1] + [f"line_lag {fast:.6e}", f"line_slow_lag {slow:.6e}", f"line_slow_share {share:.6f}", "end"]
 
 
+def pumped(lines, lag, coupling):
+    return lines[:-1] + [f"pump_lag {lag:.6e}", f"pump_coupling {coupling:.6e}", "end"]
+
+
 def table(lines, band):
     points = int(value(lines, "points"))
     return ([entry(lines, f"vctrl {index}") for index in range(points)],
@@ -193,6 +197,27 @@ class ModelRuns(unittest.TestCase):
         self.assertAlmostEqual(result.delay[1], time - result.t0[1], delta=50e-15)
         self.assertGreater(result.delay[1] - plain.delay[1], 2e-12)
 
+    def test_pump_coupling(self):
+        # the first transfer moves vctrl and the second carries the coupling times that move,
+        # decayed over the time between the transfers
+        lines = self.pumps(60e-6, 40e-6)
+        lag = 12e-9
+        plain = modelsim.decay(self.params(lines, "no_pump"), 10, 0.69, 5e-9, 4, simulator=self.simulator)
+        overlap, cloop = value(lines, "overlap"), value(lines, "cloop")
+        transfers = [plain.t0[cycle] + max(plain.error[cycle - 1], 0.0) + overlap for cycle in (1, 2)]
+        moved = plain.vctrl[2] - plain.vctrl[1]
+        self.assertGreater(moved, 5e-3)
+        for coupling in (0.2e-12, -0.2e-12):
+            result = modelsim.decay(self.params(pumped(lines, lag, coupling), "pump_coupling"), 10, 0.69, 5e-9, 4,
+                                    simulator=self.simulator)
+            np.testing.assert_allclose(result.vctrl[:3], plain.vctrl[:3], atol=1e-9)
+            expected = coupling * moved * np.exp(-(transfers[1] - transfers[0]) / lag) / cloop
+            self.assertAlmostEqual(result.vctrl[3] - plain.vctrl[3], expected, delta=0.01 * abs(expected))
+            self.assertEqual(np.sign(result.vctrl[3] - plain.vctrl[3]), np.sign(coupling))
+        settled = modelsim.decay(self.params(pumped(lines, 0.0, 0.0), "pump_none"), 10, 0.69, 5e-9, 4,
+                                 simulator=self.simulator)
+        np.testing.assert_allclose(settled.vctrl, plain.vctrl, atol=1e-12)
+
     def test_early_line_is_slowed(self):
         path = self.params(self.pumps(50e-6, 50e-6), "early")
         result = modelsim.decay(path, 10, 0.75, 5e-9, 40, simulator=self.simulator)
@@ -254,6 +279,21 @@ class ModelRuns(unittest.TestCase):
         self.fails(lagged(lines, 3e-9, 60e-9, 0.1)[:-1] + ["line_lag 3e-9", "end"], "repeated_lag")
         self.fails([line.replace("line_slow_share 0.1", "line_slow_share 10%")
                     for line in lagged(lines, 3e-9, 60e-9, 0.1)], "lag_unit")
+
+    def test_garbled_pump(self):
+        lines = tt_lines()
+        self.fails(lines[:-1] + ["pump_lag 12e-9", "end"], "pump_lag_alone")
+        self.fails(lines[:-1] + ["pump_coupling -1e-13", "end"], "pump_coupling_alone")
+        self.fails(pumped(lines, -12e-9, -1e-13), "pump_negative_lag")
+        self.fails(pumped(lines, 0.0, -1e-13), "pump_coupling_without_lag")
+        self.fails(pumped(lines, 12e-9, -1e-13)[:-1] + ["pump_lag 12e-9", "end"], "pump_repeated")
+        self.fails([line.replace("pump_coupling -1.000000e-13", "pump_coupling -0.1pC")
+                    for line in pumped(lines, 12e-9, -1e-13)], "pump_unit")
+        self.fails([line.replace("pump_lag 1.200000e-08", "pump_lag twelve")
+                    for line in pumped(lines, 12e-9, -1e-13)], "pump_word")
+        trace = self.simulator.run(self.params(pumped(lines, 12e-9, -1e-13), "pump_good"),
+                                   ["band 10", "hold 0", "wait 20e-9", "stop"], name="pump_good", open_loop=True)
+        self.assertGreater(len(trace.cycle_t0), 1)
 
     def test_vctrl_outside_table(self):
         self.fails(tt_lines(), "outside", vctrl_start=1.9)
