@@ -1,13 +1,16 @@
 .subckt charge_pump vdd vss up upb dn dnb vctrl icp_n icp_p nbias
 
 * reference diodes
-xp1 icp_p icp_p vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=6 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ large area for matching, wide for headroom at vhi
+* icp_p carries the gates of p1, p2 and p5. At l = 6 they made it follow the line current in about
+* 50 ns against icp_n's 10 ns, and the trim loop rang while it chased the difference, which moved
+* charge onto vctrl for 100 ns after each step of vctrl. At l = 3 icp_p follows in about 6 ns.
+xp1 icp_p icp_p vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 192 um2 for matching, fast gate line, wide for headroom at vhi
 xn1 icp_n icp_n vss vss sky130_fd_pr__nfet_01v8 w=60 l=6 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ ten unit fingers, long for matching
 
 * output branch
 * The down sink has eight of the ten diode fingers. The trim device makes up the rest, driven by
 * the replica amplifier, so the down current can be set on either side of the up current.
-xp2 up_mirror icp_p vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=6 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ copy of p1
+xp2 up_mirror icp_p vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ copy of p1
 xn4 down_sink icp_n vss vss sky130_fd_pr__nfet_01v8 w=48 l=6 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ eight unit fingers
 xn5 down_sink trim vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ large for matching, lvt keeps trim mid-range
 
@@ -26,7 +29,7 @@ xn2 vctrl dn down_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.
 xn3 dummy dnb down_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches n2
 
 * replica branch
-xp5 replica_mirror icp_p vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=6 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ copy of p2
+xp5 replica_mirror icp_p vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ copy of p2
 xp9 replica_source vctrl replica_mirror replica_mirror sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ copy of p7
 xp6 replica vss replica_source replica_source sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of p3, always on
 xn6 replica vdd replica_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of n2, always on
