@@ -79,6 +79,7 @@ class Bench:
         self.folder = folder
         self.vdd = vdd
         self.log = []
+        self.excess = {}
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
@@ -102,12 +103,14 @@ class Bench:
         path.write_text("\n".join(lines + [".end"]) + "\n")
         return path
 
-    def reference(self, cycles, step_at=None, step=0.0):
-        """Reference with 70 ps edges; from cycle step_at on the period is shorter by step."""
+    def reference(self, cycles, step_at=None, step=0.0, stretch=0.0):
+        """Reference with 70 ps edges; the first period is longer by stretch, and from cycle
+        step_at on the period is shorter by step."""
         points = ["0 0"]
         start = 0.5 * PERIOD
         for cycle in range(cycles):
             period = PERIOD - (step if step_at is not None and cycle >= step_at else 0.0)
+            period += stretch if cycle == 0 else 0.0
             fall = start + period / 2
             points.append(f"{start:.6e} 0 {start + EDGE:.6e} {self.vdd}")
             points.append(f"{fall:.6e} {self.vdd} {fall + EDGE:.6e} 0")
@@ -151,10 +154,14 @@ class Bench:
             if not seed:
                 seed = [(vfast, self.second_delay(session, band, vfast, "preset_fast"))]
             short, gain, points = self.preset(session, band, PERIOD - SHORT, seed, "preset_short")
-            lock, _, _ = self.preset(session, band, PERIOD, points, "preset_lock")
+            short_excess = self.excess[band, points[-1][0]]
+            lock, _, points = self.preset(session, band, PERIOD, points, "preset_lock")
+            lock_excess = self.excess[band, points[-1][0]]
         finally:
             session.close()
-        return band, vfast, short, lock, gain
+        self.log.append(f"first edge from rest longer than the second by {short_excess * 1e12:.1f} ps 300 ps short"
+                        f" and {lock_excess * 1e12:.1f} ps at the lock point")
+        return band, vfast, (short, short_excess), (lock, lock_excess), gain
 
     def line_run(self, session, band, vctrl, cycles, name):
         for bit in range(4):
@@ -175,6 +182,7 @@ class Bench:
             edges = self.line_delays(data)
             if len(edges) > 1:
                 delays[band] = edges[1, 1]
+                self.excess[band, vfast] = edges[0, 1] - edges[1, 1]
             self.log.append(f"band {band:2d} at vfast {vfast:.3f} V: line {edges[-1, 1] * 1e9:.3f} ns, "
                             + (" ".join(name[2:-1] for name, flag in flags.items() if flag) or "not late"))
             return any(flags.values())
@@ -188,9 +196,11 @@ class Bench:
         return band, delays.get(band)
 
     def second_delay(self, session, band, level, name):
+        """The second edge's line delay, and how much longer the first edge from rest took."""
         delays = self.line_delays(self.line_run(session, band, level, PRESET_CYCLES, name))
         if len(delays) < 2:
             raise BenchError(f"no second line delay at vctrl {level:.3f} V")
+        self.excess[band, level] = delays[0, 1] - delays[1, 1]
         return delays[1, 1]
 
     def preset(self, session, band, target, points, name):
@@ -222,9 +232,15 @@ class Bench:
         raise BenchError(f"a line {target * 1e9:.3f} ns long not reached within {PRESET_TOLERANCE * 1e12:.0f} ps"
                          f" in {PRESET_RUNS} runs")
 
-    def start_loop(self, name, band, vctrl, cycles, step_at=None):
-        """Start the closed loop on transistors in its own ngspice process."""
-        body = "\n".join([self.reference(cycles + 2, step_at=step_at, step=PERIOD_STEP),
+    def start_loop(self, name, band, preset, cycles, step_at=None):
+        """Start the closed loop on transistors in its own ngspice process.
+
+        The PFD's first comparison takes tap 8 of the first wave, which leaves the line from
+        rest and takes longer than the waves after it, so the first reference period is
+        stretched by the excess that the preset measured at that vctrl.
+        """
+        vctrl, excess = preset
+        body = "\n".join([self.reference(cycles + 2, step_at=step_at, step=PERIOD_STEP, stretch=excess),
                           self.logic(band, X4_TAPS),
                           ".ic " + " ".join([f"v(xdut.vctrl)={vctrl:.5f}"] + [f"v({node})={self.vdd}" for node in HELD_PFD])])
         deck = self.deck(name, body, control=[
@@ -264,7 +280,7 @@ class Bench:
         start = held_start(errors)
         settled = start is not None
         if not settled:
-            start = len(errors) - HELD_CYCLES
+            start = len(errors) - HELD_CYCLES - 1
             self.log.append(f"the error's trend never fell under {TREND_LIMIT * 1e12:.1f} ps a cycle with"
                             f" {HELD_CYCLES} cycles left; the last {HELD_CYCLES} are taken as held")
         data = record["data"]
@@ -306,9 +322,9 @@ def trend(errors):
 
 def held_start(errors, cycles=HELD_CYCLES, window=TREND_CYCLES, limit=TREND_LIMIT):
     """First cycle whose preceding window of errors trends by less than limit a cycle and which
-    leaves cycles held cycles in the record, or None."""
+    leaves cycles held cycles and one more edge in the record, or None."""
     errors = np.asarray(errors, dtype=float)
-    for start in range(window, len(errors) - cycles + 1):
+    for start in range(window, len(errors) - cycles):
         if abs(trend(errors[start - window:start])) < limit:
             return start
     return None
@@ -365,7 +381,7 @@ def main():
         band, vfast, short, lock, gain = bench.line_session()
         runs = [bench.start_loop("start", band, short, START_CYCLES),
                 bench.start_loop("step", band, lock, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT)]
-        model_start, model_step_run = bench.model_decays(band, short, lock)
+        model_start, model_step_run = bench.model_decays(band, short[0], lock[0])
         start, step = (bench.closed_loop(run) for run in runs)
         figures, end = bench.held_figures(start)
         transistor_taus = (decay.settling(start["errors"][:end], PERIOD).tau,
@@ -386,8 +402,9 @@ def main():
     print("\n".join(bench.log))
     print(f"band = {band}")
     print(f"vfast_v = {vfast:.4f}")
-    print(f"vctrl_preset_v = {short:.4f}")
-    print(f"vctrl_lock_v = {lock:.4f}")
+    print(f"vctrl_preset_v = {short[0]:.4f}")
+    print(f"vctrl_lock_v = {lock[0]:.4f}")
+    print(f"first_edge_excess_ps = {lock[1] * 1e12:.1f}")
     print(f"line_gain_ns_per_v = {abs(gain) * 1e9:.3f}")
     print(f"first_error_ps = {start['errors'][0] * 1e12:.1f}")
     print(f"locked = {figures['locked']}")
