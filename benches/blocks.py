@@ -1131,20 +1131,21 @@ class Blocks:
                         + " there (a fixed part of " + " and ".join(f"{value * 1e9:.2f}" for value in fixed)
                         + " ns)")
 
+        # band bit 3 switches a loop capacitor unit
+        if band >> 3 not in self.cloops:
+            self.cloops[band >> 3] = self.loop_capacitance(vfast, self.pump_fast, band)
+        cloop = self.cloops[band >> 3]
+
         at = vfast if lock is None else round(lock, 3)
         if (band, at) not in self.lags:
             index = int(np.clip(np.searchsorted(points, at, side="right") - 1, 0, len(points) - 2))
             below, above = points[index], points[index + 1]
             gain = (column[above] - column[below]) / (above - below)
-            self.lags[band, at] = self.line_lag(band, at, gain, parameters.cloop, parameters.ref_delay)
+            self.lags[band, at] = self.line_lag(band, at, gain, cloop, parameters.ref_delay)
         line_lag, line_slow_lag, line_slow_share = self.lags[band, at]
         if at not in self.pumps:
             self.pumps[at] = self.pump_settling(at)
         pump_lag, pump_coupling = self.pumps[at]
-
-        # band bit 3 switches a loop capacitor unit
-        if band >> 3 not in self.cloops:
-            self.cloops[band >> 3] = self.loop_capacitance(vfast, self.pump_fast, band)
 
         iup, idn = self.pump_currents(points)
         mismatch = np.max(np.abs(iup - idn) / (iup + idn) * 2)
@@ -1153,7 +1154,7 @@ class Blocks:
         gap_measured = np.array([each in self.fast_gaps for each in range(BANDS)])
         return dataclasses.replace(parameters, vctrl=points, delay=delay, measured=measured, high_gap=gaps_fast,
                                    gap_measured=gap_measured, kept_band=band, check_band=other, iup=iup, idn=idn,
-                                   cloop=self.cloops[band >> 3],
+                                   cloop=cloop,
                                    line_lag=line_lag, line_slow_lag=line_slow_lag, line_slow_share=line_slow_share,
                                    pump_lag=pump_lag, pump_coupling=pump_coupling)
 

@@ -5,6 +5,7 @@ import resource
 import pathlib
 import subprocess
 import sys
+import traceback
 
 import numpy as np
 
@@ -387,8 +388,7 @@ def main():
         transistor_taus = (decay.settling(start["errors"][:end], PERIOD).tau,
                            transistor_step(step["kept"], step["errors"]).tau)
         model_taus = (decay.settling(model_start.error[:end], PERIOD).tau, model_step(model_step_run).tau)
-    except (BenchError, blocks.BlockError, decay.DecayError, modelsim.SimulationError, measure.MeasureError,
-            spice.SpiceError, OSError) as error:
+    except Exception as error:
         for run in runs:
             if run.process.poll() is None:
                 run.process.kill()
@@ -396,6 +396,9 @@ def main():
             run.log.close()
         if bench:
             print("\n".join(bench.log))
+        if not isinstance(error, (BenchError, blocks.BlockError, decay.DecayError, modelsim.SimulationError,
+                                  measure.MeasureError, spice.SpiceError, OSError)):
+            traceback.print_exc()
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 

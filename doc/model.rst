@@ -80,7 +80,8 @@ Parameters
      - pump currents against vctrl
      - operating points of charge_pump, line_bias and bias with up or dn on
    * - cloop
-     - capacitance of the whole vctrl node
+     - capacitance of the whole vctrl node, with the loop capacitor units that
+       band bit 3 of the kept band switches in
      - a pump-sized 1 ns charge into vctrl, read one period later
    * - overlap, release
      - PFD reset overlap at zero error, and t0 to the PFD's enable after hold
@@ -146,8 +147,11 @@ Figures
    * - Figure
      - Definition
    * - bw_mhz
-     - 1/(2πτ), τ fitted to the decay of t8 minus t0 from a start 300 ps short
-       in the band that the search keeps, over the cycles above 5 ps
+     - small-signal bandwidth at lock, 1/(2πτ): the model starts at the lock
+       point of the band that the search keeps, the reference period shortens
+       by 50 ps after 10 cycles, and t8 minus t0 over the 60 cycles after the
+       step, less the first two, is fitted with an exponential and its own
+       final value (decay.settling), which must span three time constants
    * - lock_us
      - reset release to locked, band search included, worse of 45% and 50%
        reference duty
