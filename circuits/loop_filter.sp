@@ -1,14 +1,16 @@
 .subckt loop_filter vdd vss vctrl hold vfast b3
 
 * loop capacitor
-* The converter gates in line_bias add 0.86 to 0.98 pf on vctrl. The loop gain goes as
+* The converter gates and the pump add about 0.5 pf on vctrl. The loop gain goes as
 * 1/(R C), and the band search lands low at the slow corner and high at the fast one, since the
 * line's delay at vfast goes as R C as well. Band bit 3 therefore adds a third unit, which
-* narrows the spread of the bandwidth over corners.
+* narrows the spread of the bandwidth over corners. Three fixed units and one on band bit 3
+* put the bandwidth near the middle of 4 to 12 mhz at ss_hot, tt and ff_cold.
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ copy of xc1
-xc3 vctrl band_plate sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pf on bands 8 to 15
-xn3 band_plate b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.3 kohm, 0.1 ns with xc3
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ copy of xc1
+xc4 vctrl band_plate sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ copy of xc1, on bands 8 to 15
+xn3 band_plate b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.3 kohm, 0.15 ns with xc4
 
 * hold switch
 xn1 hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold_b inverter, minimum n
