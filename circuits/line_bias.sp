@@ -1,7 +1,11 @@
 .subckt line_bias vdd vss vctrl vfast vbn vbp icp_n icp_p
 
 * amplifier bias
-xbr pb vss vss sky130_fd_pr__res_high_po w=0.35 l=250 $ long, sets a small amplifier bias
+* The floor devices' gates on vfast take a kick from vbp through their gate-drain capacitance at
+* every move of vctrl. At about 0.8 ua the amplifier restored vfast in 70 ns, and a fifth of the
+* line's response to vctrl came that late. At about 8 ua it follows in about 30 ns with a share
+* under a tenth.
+xbr pb vss vss sky130_fd_pr__res_high_po w=0.35 l=25 $ about 140 kohm, 8 ua amplifier bias
 xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, same device as xat
 
 * vk = vdd/16 from sixteen equal units

@@ -1,9 +1,9 @@
 .subckt loop_filter vdd vss vctrl hold vfast b3
 
 * loop capacitor
-* The converter gates and the pump add about 0.5 pf on vctrl. The loop gain goes as
+* The converter gates and the pump add about 0.8 pf on vctrl. The loop gain goes as
 * 1/(R C), and the band search lands low at the slow corner and high at the fast one, since the
-* line's delay at vfast goes as R C as well. Band bit 3 therefore adds a third unit, which
+* line's delay at vfast goes as R C as well. Band bit 3 therefore adds a unit, which
 * narrows the spread of the bandwidth over corners. Three fixed units and one on band bit 3
 * put the bandwidth near the middle of 4 to 12 mhz at ss_hot, tt and ff_cold.
 xc1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf
