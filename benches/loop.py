@@ -26,7 +26,7 @@ PERIOD_STEP = 50e-12
 
 # start run: from 300 ps short until the error's trend over the last cycles is under 0.2 ps a
 # cycle, then the held cycles
-START_CYCLES = 56
+START_CYCLES = 64
 HELD_CYCLES = 20
 TREND_CYCLES = 8
 TREND_LIMIT = 0.2e-12
@@ -34,7 +34,7 @@ TREND_LIMIT = 0.2e-12
 # step run: from the lock point, the period step, and three time constants of the slowest
 # corner after it
 LOCK_CYCLES = 5
-AFTER_STEP_CYCLES = 26
+AFTER_STEP_CYCLES = 34
 STEP_AT = LOCK_CYCLES + 1
 STEP_SKIP = 2
 # The sampler registers a decision on the t0 edge after the one it judges, and the first
@@ -139,9 +139,10 @@ class Bench:
             raise BenchError("no t0 to t8 delay within half to one and a half periods")
         return np.array(delays)
 
-    def line_session(self):
-        """Band search, then the vctrl presets 300 ps short and at the lock point, on the IP with
-        vctrl forced from the bench."""
+    def line_session(self, runs):
+        """Band search and the vctrl presets 300 ps short and at the lock point, on the IP with
+        vctrl forced from the bench. The start run begins as soon as its preset is known, and the
+        step run after the second preset; both are appended to runs."""
         body = "\n".join([self.reference(int(np.ceil(max(SEARCH_CYCLES, PRESET_CYCLES))) + 1), self.logic(0, X1_TAPS),
                           "vforce xdut.vctrl 0 dc 0"])
         deck = self.deck("line", body)
@@ -155,14 +156,16 @@ class Bench:
             if not seed:
                 seed = [(vfast, self.second_delay(session, band, vfast, "preset_fast"))]
             short, gain, points = self.preset(session, band, PERIOD - SHORT, seed, "preset_short")
-            short_excess = self.excess[band, points[-1][0]]
+            short = (short, self.excess[band, points[-1][0]])
+            runs.append(self.start_loop("start", band, short, START_CYCLES))
             lock, _, points = self.preset(session, band, PERIOD, points, "preset_lock")
-            lock_excess = self.excess[band, points[-1][0]]
+            lock = (lock, self.excess[band, points[-1][0]])
+            runs.append(self.start_loop("step", band, lock, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT))
         finally:
             session.close()
-        self.log.append(f"first edge from rest longer than the second by {short_excess * 1e12:.1f} ps 300 ps short"
-                        f" and {lock_excess * 1e12:.1f} ps at the lock point")
-        return band, vfast, (short, short_excess), (lock, lock_excess), gain
+        self.log.append(f"first edge from rest longer than the second by {short[1] * 1e12:.1f} ps 300 ps short"
+                        f" and {lock[1] * 1e12:.1f} ps at the lock point")
+        return band, vfast, short, lock, gain
 
     def line_run(self, session, band, vctrl, cycles, name):
         for bit in range(4):
@@ -379,9 +382,7 @@ def main():
     runs = []
     try:
         bench = Bench(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")))
-        band, vfast, short, lock, gain = bench.line_session()
-        runs = [bench.start_loop("start", band, short, START_CYCLES),
-                bench.start_loop("step", band, lock, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT)]
+        band, vfast, short, lock, gain = bench.line_session(runs)
         model_start, model_step_run = bench.model_decays(band, short[0], lock[0])
         start, step = (bench.closed_loop(run) for run in runs)
         figures, end = bench.held_figures(start)

@@ -319,3 +319,76 @@ schematic with estimated wire loads.
        cascodes running near threshold with less overdrive on the
        sources, would give the up source its headroom. Listed as
        crossing_pump_match.
+   * - loop bench, charge_pump
+     - The transistor loop rang through a slow mode that the model
+       lacked: from 300 ps short the error overshot by 10% at tt and was
+       still moving in the held window (CI run of 24b2f03). Between
+       pulses up_source and down_sink sit at the dummy node's voltage,
+       and three cp_opamps behind 1 pF held dummy on vctrl too slowly,
+       so each transfer moved the difference onto vctrl.
+     - The dummy node is now held by one single-stage amplifier of the
+       pump's own, its tail twice the pump current, with 50 fF on the
+       node: dummy is back within 1 mV of its offset 1.9 ns after a 10
+       mV step of vctrl (pump bench at tt). The offset bench at tt gave a
+       3σ band of −22.3 to 23.2 ps against −24.2 to 23.0 ps before.
+   * - charge_pump
+     - With the fast dummy buffer the loop at tt and ss_hot still
+       overshot 7% to 8% and came back over 20 cycles (loop bench on
+       122a60d). The pump's net charge a cycle after a 10 mV step of
+       vctrl at lock rose for five cycles and took 100 ns to settle
+       (pump settling run in benches/blocks.py, tt): icp_p, which carries
+       the gates of p1, p2 and p5 at 128/6, followed the line current in
+       about 50 ns against icp_n's 10 ns, and the replica trim loop rang
+       while it chased the difference (trim swung by 6 mV).
+     - p1, p2 and p5 at 64/3. icp_p follows in about 6 ns and the charge
+       after a step decays as one exponential: 12.9 ns and 0.14 pC/V at
+       tt, 17.3 ns and 0.13 pC/V at ss_hot, 14.5 ns and 0.11 pC/V at
+       ff_cold (model bench runs on a0e620a). The offset bench at ss_hot
+       with 10 samples gave −21.1 to 26.1 ps against −28.8 to 26.0 ps
+       before. The model takes the response as pump_lag and
+       pump_coupling.
+   * - line_bias
+     - With the line running at its lock point, a charge into vctrl with
+       the PFD held showed 19% of the line's response arriving with a
+       69 ns lag at tt (18.8% at 82 ns at ss_hot); at rest the same part
+       had been 10% at 64 ns. The replica amplifier that holds vfast ran
+       on about 0.8 µA and restored vfast slowly after each kick from vbp
+       through the floor devices' gate-drain capacitance. With 200 pF on
+       vfast (a diagnostic copy, not kept) the 69 ns part went, and a 21%
+       part at 16 ns from the bias mirrors remained.
+     - The amplifier's bias resistor is a tenth as long (about 8 µA): the
+       same run gives 7.5% at 29 ns at tt (scratch copy of the running
+       lag on a0e620a's line_bias).
+   * - loop_filter
+     - Read as the decay after a 50 ps period step at lock, the model's
+       small-signal bandwidth with 1.5 pF was 7.20, 3.70 and 10.48 MHz at
+       tt, ss_hot and ff_cold (the model of the CI run of 24b2f03, run
+       again from its parameters). No single capacitor fits 4 to 12 MHz
+       at all three: the spread is R·C's 1.84 and the converter's
+       transconductance and the fixed stage delay on top.
+     - The band search lands on a low band at the slow corner and a high
+       one at the fast corner, because the line's delay at vfast goes as
+       R·C too. One 0.5 pF unit of the loop capacitor is switched in by
+       band bit 3, beside three fixed units. With two fixed units and a
+       0.4 pF switched one the model bench gave 7.62, 4.97 and 11.12 MHz
+       (on 75813fd), and 8.95, 6.71 and 14.58 MHz once the faster dummy
+       buffer and the pump's lag were in. Three fixed units and a 0.5 pF
+       switched one then gave 6.49, 4.63 and 9.58 MHz (on ee06b15).
+   * - loop bench
+     - The first wave leaves the line from rest and takes longer than
+       the waves after it (137 ps at tt, 546 ps at ss_hot, −38 ps at
+       ff_cold). The PFD's first comparison took it, so a run preset at
+       the lock point started with a 300 ps up pulse and vctrl 10 mV
+       high at ss_hot (step run on 122a60d).
+     - The first reference period is stretched by the excess that the
+       preset measures at the same vctrl, so the first comparison sees
+       the preset's error.
+   * - loop bench
+     - The held window starts at the first cycle whose eight preceding
+       errors trend by less than 0.2 ps a cycle. At the top of an
+       overshoot the trend is flat, so the window started there at tt
+       (cycle 21) and ss_hot (cycle 27) and the error then fell by 0.4 to
+       0.5 ps a cycle through it (loop bench on 7b7ace3). held_drift
+       caught it.
+     - The rule stays: the drift row shows that the loop has not
+       settled. The tail comes from the slow parts above.
