@@ -26,7 +26,7 @@ PERIOD_STEP = 50e-12
 
 # start run: from 300 ps short until the error's trend over the last cycles is under 0.2 ps a
 # cycle, then the held cycles
-START_CYCLES = 64
+START_CYCLES = 56
 HELD_CYCLES = 20
 TREND_CYCLES = 8
 TREND_LIMIT = 0.2e-12

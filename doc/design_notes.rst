@@ -343,9 +343,9 @@ schematic with estimated wire loads.
      - p1, p2 and p5 at 64/3. icp_p follows in about 6 ns and the charge
        after a step decays as one exponential: 12.9 ns and 0.14 pC/V at
        tt, 17.3 ns and 0.13 pC/V at ss_hot, 14.5 ns and 0.11 pC/V at
-       ff_cold (model bench runs on a0e620a). The offset bench at ss_hot
-       with 10 samples gave −21.1 to 26.1 ps against −28.8 to 26.0 ps
-       before. The model takes the response as pump_lag and
+       ff_cold (loop bench runs on 7b7ace3). The offset bench at ss_hot
+       with 10 samples gave −21.1 to 26.1 ps on e6bd5bb against −28.8 to
+       26.0 ps before. The model takes the response as pump_lag and
        pump_coupling.
    * - line_bias
      - With the line running at its lock point, a charge into vctrl with
@@ -391,4 +391,8 @@ schematic with estimated wire loads.
        0.5 ps a cycle through it (loop bench on 7b7ace3). held_drift
        caught it.
      - The rule stays: the drift row shows that the loop has not
-       settled. The tail comes from the slow parts above.
+       settled. With the faster line_bias amplifier the drift is 0.151
+       ps a cycle at tt, 0.227 at ss_hot and 0.202 at ff_cold (loop bench
+       runs on a0e620a and b403a05); the remaining tail comes from the
+       line's slower bias part and the pump's settling. Not mended at
+       ss_hot and ff_cold.

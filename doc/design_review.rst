@@ -6,7 +6,10 @@ specification and the plan. Each finding below was fixed in the plan. A
 second reading of the plan and the specification gave findings 9 to 13; no
 simulation was run for that reading, and each finding was checked here
 against the blocks as built, where they exist. A reading of the changed
-plan gave findings 14 to 17.
+plan gave findings 14 to 17. A third reading, of the loop, logic and model as
+built, with the CI script run on a clean clone of 24b2f03 and every
+transistor netlist and lock trace read, gave findings 18 to 21; finding 21
+belongs to the drawn edge combiner and is not yet covered.
 
 A finding is covered once the named run exists and has been run at the
 corners given, all on the schematic. "CI sign-off run" is the run of
@@ -230,3 +233,59 @@ bench that will cover it.
      - the drawn block's row could not guard duty_800
      - combiner_duty is 49% to 51% in the locked limits.
      - Not yet covered (layout).
+   * - 18
+     - The transistor loop rang and settled through a slow mode that the
+       model lacked: from 300 ps short the error overshot by 10% at tt and
+       was still moving in the held window, and after the period step the
+       transistors closed 0.13 of the error a cycle against the model's
+       0.18. The bandwidth row read the model's large-signal decay from
+       300 ps short, and the small-signal figure at ss_hot was under
+       4 MHz even in the model.
+     - breaks bandwidth at ss_hot, model_agreement, and the reading of
+       static phase on a moving tail
+     - The pump's dummy node is held by a single-stage amplifier that
+       follows vctrl in about 2 ns; the up reference and mirrors at l = 3
+       so that icp_p follows the line current in about 6 ns and the trim
+       loop no longer rings; the line_bias replica amplifier at ten times
+       its bias. The model takes the line's lag from a run with the line
+       running at lock and the pump's settling from a 10 mV step at lock
+       (benches/blocks.py). bw_mhz is 1/(2πτ) of the model's decay after
+       the period step at lock, fitted with its own final value. One
+       loop capacitor unit of four is switched by band bit 3, which
+       narrows the spread over corners. The held window starts once the
+       error's trend over eight cycles is under 0.2 ps a cycle.
+     - Rows loop_overshoot and held_drift at tt, ss_hot and ff_cold;
+       bandwidth with the new definition at the same corners (loop and
+       model bench ``signoff sim`` runs on a0e620a, and on b403a05 for
+       the loop at ss_hot: overshoot 0.97%, 0.96% and 1.0%, held drift
+       0.151, 0.227 and 0.202 ps a cycle at tt, ss_hot and ff_cold, so
+       held_drift stays open at ss_hot and ff_cold; bandwidth 7.23, 5.11
+       and 10.64 MHz). Design notes: the pump settling run and the
+       running line's lag at each corner.
+   * - 19
+     - agreement_pct fitted the step decay over 6 cycles, under one time
+       constant, less the held mean, which is not the final value while
+       the loop still settles: the same circuit gave 73.4% at ss_hot with
+       6 cycles after the step and 94.6% with 30.
+     - the row could not tell a right model from a wrong one
+     - Each decay is fitted with an exponential and its own final value
+       (decay.settling), and the fit fails when the record spans under
+       three time constants; the step run records 34 cycles after the
+       step.
+     - Tests of the fit (an exponential with an offset within 2%, a
+       factor of two, a record under three time constants, ringing and
+       garbled input fail). Loop bench ``signoff sim`` runs on a0e620a:
+       agreement 10.0% at tt and 11.2% at ff_cold; on b403a05 8.0% at
+       ss_hot.
+   * - 20
+     - The closed loop took over the specification's 30 minutes a corner
+       (38.1 CPU minutes at ff_cold in the run of ab2c339), and the
+       whole CI 64.8 minutes and 285 CPU minutes.
+     - breaks the specification's rule for the closed loop; risks every
+       landing once the layout and flow are in
+     - The start and step decays run as two ngspice processes beside
+       the model's block runs, the start run begun as soon as its preset
+       is known. The loop bench's time-out is 30 minutes.
+     - Loop bench ``signoff sim`` runs on a0e620a beside eight other
+       simulations: 22 minutes from start to end at ff_cold and 18 at tt;
+       19 minutes at ss_hot on b403a05.
