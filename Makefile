@@ -31,7 +31,7 @@ reset-test:
 
 loop-tt:
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOP_TT)/lock_trace.txt doc/lock_tt.png --title "closed loop, schematic, tt (make loop-tt)"
+	$(PYTHON) benches/plot_lock.py $(LOOP_TT)/start_trace.txt doc/lock_tt.png --title "closed loop from 300 ps short, schematic, tt (make loop-tt)"
 
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS = ss_cold,ff_hot_low,ss_low_rc,ff_high_rc

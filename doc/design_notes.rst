@@ -330,7 +330,8 @@ schematic with estimated wire loads.
        pump's own, its tail twice the pump current, with 50 fF on the
        node: dummy is back within 1 mV of its offset 1.9 ns after a 10
        mV step of vctrl (pump bench at tt). The offset bench at tt gave a
-       3σ band of −22.3 to 23.2 ps against −24.2 to 23.0 ps before.
+       3σ band of −22.3 to 23.2 ps against −24.2 to 23.0 ps before
+       (``signoff sim`` runs on 55a8fb9).
    * - charge_pump
      - With the fast dummy buffer the loop at tt and ss_hot still
        overshot 7% to 8% and came back over 20 cycles (loop bench on
