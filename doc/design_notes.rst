@@ -336,8 +336,9 @@ schematic with estimated wire loads.
      - With the fast dummy buffer the loop at tt and ss_hot still
        overshot 7% to 8% and came back over 20 cycles (loop bench on
        122a60d). The pump's net charge a cycle after a 10 mV step of
-       vctrl at lock rose for five cycles and took 100 ns to settle
-       (pump settling run in benches/blocks.py, tt): icp_p, which carries
+       vctrl at lock rose for five cycles and took 100 ns to settle (a
+       scratch copy of the pump settling run of benches/blocks.py on
+       122a60d, tt): icp_p, which carries
        the gates of p1, p2 and p5 at 128/6, followed the line current in
        about 50 ns against icp_n's 10 ns, and the replica trim loop rang
        while it chased the difference (trim swung by 6 mV).
