@@ -360,7 +360,10 @@ schematic with estimated wire loads.
        part at 16 ns from the bias mirrors remained.
      - The amplifier's bias resistor is a tenth as long (about 8 µA): the
        same run gives 7.5% at 29 ns at tt (scratch copy of the running
-       lag on a0e620a's line_bias).
+       lag on a0e620a's line_bias). In the CI run of 462bd2a the model
+       bench's running lag is 15.7% at 25 ns at tt, 19.0% at 43 ns at
+       ss_hot and 4.6% at 24 ns at ff_cold; the rest is the bias
+       mirrors'.
    * - loop_filter
      - Read as the decay after a 50 ps period step at lock, the model's
        small-signal bandwidth with 1.5 pF was 7.20, 3.70 and 10.48 MHz at
