@@ -24,92 +24,66 @@ def read_case(name):
 
 class KnownDecay(unittest.TestCase):
     def test_geometric(self):
-        tau = decay.time_constant(geometric(-300e-12, 0.19), PERIOD)
+        tau = decay.settling(geometric(-300e-12, 0.19), PERIOD).tau
         self.assertAlmostEqual(tau, -PERIOD / math.log(1 - 0.19), delta=1e-3 * tau)
         self.assertAlmostEqual(decay.bandwidth(tau) / 1e6, 6.707, places=2)
 
     def test_half_gain_doubles_tau(self):
-        fast = decay.time_constant(geometric(300e-12, 0.19), PERIOD)
-        slow = decay.time_constant(geometric(300e-12, 0.095), PERIOD)
+        fast = decay.settling(geometric(300e-12, 0.19), PERIOD).tau
+        slow = decay.settling(geometric(300e-12, 0.095, cycles=80), PERIOD).tau
         self.assertAlmostEqual(slow / fast, math.log(1 - 0.19) / math.log(1 - 0.095), places=3)
         self.assertGreater(slow / fast, 1.9)
 
     def test_both_signs(self):
-        low = decay.time_constant(geometric(-300e-12, 0.25), PERIOD)
-        high = decay.time_constant(geometric(300e-12, 0.25), PERIOD)
-        self.assertAlmostEqual(low, high, delta=1e-6 * low)
+        low = decay.settling(geometric(-300e-12, 0.25), PERIOD)
+        high = decay.settling(geometric(300e-12, 0.25), PERIOD)
+        self.assertAlmostEqual(low.tau, high.tau, delta=1e-6 * low.tau)
+        self.assertLess(low.amplitude, 0)
+        self.assertGreater(high.amplitude, 0)
 
     def test_period_scales(self):
-        short = decay.time_constant(geometric(300e-12, 0.19), PERIOD)
-        long = decay.time_constant(geometric(300e-12, 0.19), 2 * PERIOD)
+        short = decay.settling(geometric(300e-12, 0.19), PERIOD).tau
+        long = decay.settling(geometric(300e-12, 0.19), 2 * PERIOD).tau
         self.assertAlmostEqual(long / short, 2.0, places=6)
 
-    def test_span_stops_below_threshold(self):
-        # a cycle below 5 ps ends the span, so the later excursion is not fitted
-        errors = geometric(300e-12, 0.19, cycles=25) + [20e-12, 15e-12]
-        first, last = decay.fitted_span(errors)
-        self.assertEqual(first, 0)
-        self.assertEqual(last, 19)
-        self.assertAlmostEqual(decay.time_constant(errors, PERIOD), -PERIOD / math.log(0.81), delta=0.1e-9)
-
-    def test_span_starts_at_first_large_error(self):
-        errors = [1e-12, -2e-12] + geometric(200e-12, 0.19, cycles=20)
-        self.assertEqual(decay.fitted_span(errors)[0], 2)
-        self.assertAlmostEqual(decay.time_constant(errors, PERIOD), -PERIOD / math.log(0.81), delta=0.1e-9)
-
     def test_case_file(self):
-        tau = decay.time_constant(read_case("decay_model_tt.txt"), PERIOD)
+        tau = decay.settling(read_case("decay_model_tt.txt"), PERIOD).tau
         self.assertAlmostEqual(tau, -PERIOD / math.log(1 - 0.19), delta=0.02 * tau)
 
 
 class BadDecay(unittest.TestCase):
     def test_too_few_cycles(self):
         with self.assertRaises(decay.DecayError):
-            decay.time_constant([300e-12, 20e-12, 3e-12, 1e-12], PERIOD)
+            decay.settling([300e-12, 20e-12, 3e-12, 1e-12], PERIOD)
 
-    def test_nothing_above_threshold(self):
+    def test_flat(self):
         with self.assertRaises(decay.DecayError):
-            decay.time_constant([4e-12, 3e-12, 2e-12], PERIOD)
-
-    def test_sign_change(self):
-        with self.assertRaises(decay.DecayError):
-            decay.time_constant([300e-12, 150e-12, -80e-12, 40e-12, -20e-12, 10e-12], PERIOD)
-
-    def test_first_swing_of_overshoot(self):
-        values = [-300e-12 * 0.8 ** n for n in range(5)] + [30e-12, 20e-12, -8e-12]
-        tau = decay.time_constant(values, PERIOD, first_swing=True)
-        self.assertAlmostEqual(tau, -PERIOD / math.log(0.8), delta=1e-15)
-        with self.assertRaises(decay.DecayError):
-            decay.time_constant(values, PERIOD)
-
-    def test_first_swing_too_short(self):
-        with self.assertRaises(decay.DecayError):
-            decay.time_constant([300e-12, 150e-12, -80e-12, 40e-12, -20e-12, 10e-12], PERIOD, first_swing=True)
+            decay.settling([4e-12] * 20, PERIOD)
 
     def test_growing(self):
         with self.assertRaises(decay.DecayError):
-            decay.time_constant(geometric(10e-12, -0.1, cycles=10), PERIOD)
+            decay.settling(geometric(10e-12, -0.1, cycles=20), PERIOD)
 
     def test_nan(self):
         errors = geometric(300e-12, 0.19)
         errors[3] = float("nan")
         with self.assertRaises(decay.DecayError):
-            decay.time_constant(errors, PERIOD)
+            decay.settling(errors, PERIOD)
 
     def test_garbled(self):
         for errors in (["300e-12", 200e-12, 100e-12], "300e-12 200e-12", None, [300e-12, None, 100e-12],
                        [True, 200e-12, 100e-12]):
             with self.assertRaises(decay.DecayError):
-                decay.time_constant(errors, PERIOD)
+                decay.settling(errors, PERIOD)
 
     def test_garbled_case_file(self):
         with self.assertRaises(decay.DecayError):
-            decay.time_constant(read_case("decay_garbled.txt"), PERIOD)
+            decay.settling(read_case("decay_garbled.txt"), PERIOD)
 
     def test_bad_period(self):
         for period in (0, -5e-9, float("nan"), "5e-9"):
             with self.assertRaises(decay.DecayError):
-                decay.time_constant(geometric(300e-12, 0.19), period)
+                decay.settling(geometric(300e-12, 0.19), period)
 
     def test_bad_tau(self):
         for tau in (0.0, -1e-9, float("inf")):
