@@ -41,7 +41,7 @@ LAG_FIRST_EDGE = 0.1e-9
 # cycles from rest before the baseline, cycles of baseline, and cycles after the charge
 LAG_START_CYCLES = 2
 LAG_BASE_CYCLES = 4
-LAG_CYCLES = 60
+LAG_CYCLES = 40
 # vctrl is held only through this, which pulls back 0.1% of the step over the run
 LAG_HOLD_OHMS = 100e6
 LAG_SAMPLE = 0.05e-9
@@ -50,6 +50,9 @@ LAG_SLOW_LIMIT = 2e-6
 LAG_GRID = 80
 LAG_REFINE = 3
 LAG_RESIDUAL = 0.05
+# a slow part at the end of its grid with at most this share is too slow for the record to place,
+# and one lag stands for the response
+LAG_MINOR_SHARE = 0.1
 # the fitted gain against the table's slope there, a check of the sensitivities
 LAG_GAIN_TOLERANCE = 0.3
 
@@ -61,7 +64,7 @@ PUMP_FIRST_EDGE = 1.0e-9
 PUMP_STEP_RAMP = 0.1e-9
 PUMP_BEFORE = 10
 PUMP_START_CYCLES = 2
-PUMP_AFTER = 40
+PUMP_AFTER = 24
 PUMP_STEP_CYCLE = PUMP_START_CYCLES + PUMP_BEFORE
 # a record after the step that keeps within this of its mean (per volt of the step) has settled
 # inside the step's own cycle
@@ -346,7 +349,9 @@ def lag_fit(time, vctrl, entries, change):
     through the slow one with weight share, and the delay moves by gain times the mean of that
     bias over the stages, as in the model. The fit is exhaustive over fast and slow on a
     logarithmic grid that then narrows around the best pair, and linear in gain (1 - share) and
-    gain share. Returns fast, slow, share and gain (s/V).
+    gain share. A slow part that lands at the end of its grid with at most LAG_MINOR_SHARE of the
+    gain is too slow for the record to place; one lag is then fitted alone and returned as both
+    lags with a share of 0. Returns fast, slow, share and gain (s/V).
     """
     time = np.asarray(time, dtype=float)
     vctrl = np.asarray(vctrl, dtype=float)
@@ -401,6 +406,9 @@ def lag_fit(time, vctrl, entries, change):
         ratio = np.sqrt(ratio)
     error, fast, slow, amp_fast, amp_slow = best
     gain = amp_fast + amp_slow
+    if slow >= LAG_SLOW_LIMIT / 1.01 and abs(amp_slow) <= LAG_MINOR_SHARE * abs(gain):
+        error, fast, gain = one_lag(time, vctrl, entries, change)
+        slow, amp_slow = fast, 0.0
     final = abs(gain * moved)
     rms = np.sqrt(max(error, 0.0) / len(change))
     if not rms <= LAG_RESIDUAL * final:
@@ -408,6 +416,31 @@ def lag_fit(time, vctrl, entries, change):
     if fast <= LAG_FAST_RANGE[0] * 1.01 or fast >= LAG_FAST_RANGE[1] / 1.01 or slow >= LAG_SLOW_LIMIT / 1.01:
         raise BlockError(f"the fitted lags ({fast * 1e9:.3g} and {slow * 1e9:.3g} ns) lie at the ends of their grids")
     return float(fast), float(slow), float(amp_slow / gain), float(gain)
+
+
+def one_lag(time, vctrl, entries, change):
+    """Best single lag on the fast grid, narrowed as lag_fit's pair: error, lag and gain."""
+
+    def errors(taus):
+        bases = lag_basis(time, vctrl, entries, taus)
+        aa = np.sum(bases * bases, axis=1)
+        ay = bases @ change
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gains = ay / aa
+            error = np.sum(change * change) - gains * ay
+        error = np.where(np.isfinite(error), error, np.inf)
+        index = int(np.argmin(error))
+        return error[index], taus[index], gains[index]
+
+    taus = np.geomspace(LAG_FAST_RANGE[0], LAG_SLOW_LIMIT, LAG_GRID)
+    ratio = taus[1] / taus[0]
+    best = errors(taus[taus <= LAG_FAST_RANGE[1]])
+    for _ in range(LAG_REFINE):
+        trial = errors(np.geomspace(best[1] / ratio, best[1] * ratio, 9))
+        if trial[0] < best[0]:
+            best = trial
+        ratio = np.sqrt(ratio)
+    return best
 
 
 def cycle_charges(time, current, edges, period):

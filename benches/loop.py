@@ -32,9 +32,9 @@ TREND_CYCLES = 8
 TREND_LIMIT = 0.2e-12
 
 # step run: from the lock point, the period step, and three time constants of the slowest
-# corner after it
+# corner after it (33 ns at ss_hot: 20 cycles, two skipped, and a fifth more)
 LOCK_CYCLES = 5
-AFTER_STEP_CYCLES = 34
+AFTER_STEP_CYCLES = 26
 STEP_AT = LOCK_CYCLES + 1
 STEP_SKIP = 2
 # The sampler registers a decision on the t0 edge after the one it judges, and the first

@@ -2,11 +2,11 @@
 
 * amplifier bias
 * The floor devices' gates on vfast take a kick from vbp through their gate-drain capacitance at
-* every move of vctrl. At about 0.8 ua the amplifier restored vfast in 70 ns, and a fifth of the
-* line's response to vctrl came that late. At about 8 ua it follows in about 30 ns with a share
-* under a tenth.
-xbr pb vss vss sky130_fd_pr__res_high_po w=0.35 l=25 $ about 140 kohm, 8 ua amplifier bias
-xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, same device as xat
+* every move of vctrl, and the line sees vctrl through vfast's recovery as well. At 8 ua in a
+* 8/2 pair the amplifier restored vfast in about 30 ns, inside the loop's settling, which left a
+* tail in the held cycles. A 96 ua tail into a 32/1 pair restores it within two cycles.
+xbr pb vss vss sky130_fd_pr__res_high_po w=0.35 l=25 $ about 140 kohm, 8 ua into the bias diode
+xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode, one twelfth of xat
 
 * vk = vdd/16 from sixteen equal units
 xk1 vdd k1 vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
@@ -27,11 +27,11 @@ xk15 k14 vk vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal u
 xk16 vk vss vss sky130_fd_pr__res_high_po w=0.69 l=83.7 $ one of sixteen equal units
 
 * replica amplifier: holds the replica source at vk, so vfast carries vk/R per unit
-xat at pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, mirrors the bias diode
-xa1 an vk at vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos pair for inputs near vss
-xa2 vfast rs at vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos pair for inputs near vss
-xa3 an an vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long like the pair
-xa4 vfast an vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors xa3
+xat at pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ tail, twelve times the bias diode, about 96 ua
+xa1 an vk at vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos pair for inputs near vss, wide for gm into the floor gates
+xa2 vfast rs at vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches xa1
+xa3 an an vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ mirror load, its pole far above the loop around vfast
+xa4 vfast an vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ mirrors xa3
 
 * The converter, floor and replica nfets are units of 20/1 over 10 kOhm, bodies on
 * their sources (isolated p-well), so the body effect does not multiply R.

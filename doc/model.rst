@@ -98,7 +98,7 @@ Parameters
      - the kept band's line running at its lock point from ref_buffer at
        200 MHz with its tap loads, vctrl floating on the loop filter beside
        line_bias and the pump with its switches off; a pump-like charge of
-       about 10 mV just after a t0 edge, then the delay of each of 60 cycles.
+       about 10 mV just after a t0 edge, then the delay of each of 40 cycles.
        The fit is driven by vctrl as recorded and takes each cycle's delay
        as the mean over the eight stages' entry times, as the model does. Its
        gain must lie within 30% of the table's slope
@@ -109,7 +109,7 @@ Parameters
        forced at the lock point, the pfd's ref and fb on the same 200 MHz
        edges; a 10 mV step of the forcing source a quarter period after an
        edge, and its charge over each cycle centred on an edge. An exponential
-       with its own final value is fitted to the 40 cycles after the step's
+       with its own final value is fitted to the 24 cycles after the step's
        own, and its amplitude per volt of the step, taken back to the step
        through the fitted lag, is the coupling. A record that stays within
        2 fC/V of its mean gives 0 and 0; one that no exponential fits within

@@ -207,6 +207,24 @@ class LagFit(unittest.TestCase):
         with self.assertRaises(blocks.BlockError):
             blocks.lag_fit(time, vctrl, entries, change * (1 + np.exp(-since / 30e-9)))
 
+    def test_one_lag(self):
+        # a line with one lag: whatever pair comes back gives its response
+        record = lag_record(3.5e-9, 64e-9, 0.0, -8.3e-9, [(0.0, 10e-3)])
+        fast, slow, share, gain = blocks.lag_fit(*record)
+        fitted = lag_record(fast, slow, share, gain, [(0.0, 10e-3)])[3]
+        self.assertLess(np.sqrt(np.mean((fitted - record[3]) ** 2)), 0.3e-12)
+
+    def test_recorded_one_lag(self):
+        # the running line at tt with the fast line_bias amplifier: settled in a few cycles, then a
+        # drift of about 1 ps over 50 cycles that two lags can only place at the end of the slow grid
+        lines = (CASES / "lag_running_tt.txt").read_text().splitlines()
+        record = np.array([line.split()[1:] for line in lines if line.startswith("v ")], dtype=float)
+        cycles = np.array([line.split()[1:] for line in lines if line.startswith("c ")], dtype=float)
+        fast, slow, share, gain = blocks.lag_fit(record[:, 0], record[:, 1], cycles[:, 1:], cycles[:, 0])
+        self.assertAlmostEqual(fast, 3.5e-9, delta=0.2e-9)
+        self.assertEqual((slow, share), (fast, 0.0))
+        self.assertAlmostEqual(gain, -8.3e-9, delta=0.2e-9)
+
     def test_lags_beyond_the_grids(self):
         with self.assertRaises(blocks.BlockError):
             blocks.lag_fit(*lag_record(0.05e-9, 60e-9, 0.1, -8e-9, [(0.0, 10e-3)]))

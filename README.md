@@ -117,7 +117,7 @@ The loop bench (benches/loop.py) simulates the whole of guisca_analog at one cor
 | Run | Start | Length |
 |---|---|---|
 | start | 300 ps short | 56 reference cycles: the settling and the 20 held cycles |
-| step | at the lock point | 5 cycles, then the reference period shortens by 50 ps (200 to 202 MHz) for 34 cycles |
+| step | at the lock point | 5 cycles, then the reference period shortens by 50 ps (200 to 202 MHz) for 26 cycles |
 
 While the transistors run, the bench measures the model's parameters at the same corner (benches/blocks.py) and runs the model through the same two runs, from the same band, vctrl and reference.
 
