@@ -399,5 +399,54 @@ schematic with estimated wire loads.
        settled. With the faster line_bias amplifier the drift is 0.151
        ps a cycle at tt, 0.227 at ss_hot and 0.202 at ff_cold (loop bench
        runs on a0e620a and b403a05); the remaining tail comes from the
-       line's slower bias part and the pump's settling. Not mended at
-       ss_hot and ff_cold.
+       line's slower bias part and the pump's settling. Mended by the
+       line_bias amplifier below.
+   * - line_bias, charge_pump
+     - held_drift missed at ss_hot and ff_cold (0.227 and 0.202 ps a
+       cycle, CI run of 462bd2a). A scratch copy of the model bench's pump
+       settling run at ss_hot on that netlist, with a zero-volt source in
+       each branch into vctrl, split the 2.7 fC that a 10 mV step of vctrl
+       brought over the next cycles: 1.3 fC through the dummy buffer's
+       input gates, 0.5 through the replica amplifier's input, 0.4 through
+       the up cascodes' gates and 0.5 of up and down mismatch while the
+       trim settled. All of it follows the pump references, about 10 ns.
+       The slow part was vfast: kicked by 0.8 mV, it came back with a
+       29 ns time constant, and vbp and the pump references crept 11% of
+       their step with it, the same part as the running line's 19.0% at
+       43 ns at ss_hot.
+     - The line_bias replica amplifier's tail is twelve times its bias
+       diode (about 96 µA) into a 32/1 pair and an 8/1 mirror: vfast is
+       back within two cycles in the same probe run, and the running lag
+       at ss_hot is 4.3% at 66 ns (loop bench run on b1960af). Loop bench
+       runs on b1960af: held_drift 0.048, 0.068 and 0.020 ps a cycle at
+       tt, ss_hot and ff_cold, overshoot 0.169%, 0.196% and 0.235%,
+       agreement 7.1%, 5.8% and 5.2%.
+   * - charge_pump
+     - Two other mends, tried in the same probe run at ss_hot and not
+       kept. The dummy buffer's tail from the fixed bias instead of icp_n
+       took away its gate charge, but dummy's offset then followed the
+       pump current slowly and the net charge after the step decayed more
+       slowly (still 0.14 fC a cycle ten cycles on). The up cascodes' gates
+       on dummy instead of vctrl took away their charge, but moved the
+       steady net charge from -0.03 to -0.11 fC a cycle and left a slow
+       part of -0.085 fC.
+     - Neither kept; the amplifier of vfast above removes the slow part.
+   * - model bench, benches/blocks.py
+     - With vfast restored fast, the running line at tt settled within a
+       few cycles and then drifted by about 1 ps over 50 cycles. The fit of
+       two lags in parallel put the slow one at the end of its 2 µs grid
+       with 7.8% of the gain, and the loop bench stopped (loop bench run at
+       tt on the amplifier change, before b1960af).
+     - A slow part at the end of its grid with at most a tenth of the gain
+       is too slow for the record to place: one lag is fitted alone and the
+       share is 0 (3.5 ns at tt). That record is a test case of the fit.
+   * - loop bench, model bench
+     - CPU time: the whole CI took 300.6 CPU minutes against the aim of
+       180, of which the loop bench 111 and the model bench 26 (CI run of
+       462bd2a).
+     - With the slow part gone the records are shorter: the running line
+       40 cycles after the charge (was 60), the pump 24 cycles after the
+       step (was 40), the step run 26 cycles after the step (was 34),
+       still three time constants at ss_hot. Loop bench runs on b1960af,
+       three at once on 8 cores: 26.4, 24.9 and 32.6 CPU minutes at tt,
+       ss_hot and ff_cold; model bench 4.4, 3.1 and 6.4.

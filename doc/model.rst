@@ -101,7 +101,10 @@ Parameters
        about 10 mV just after a t0 edge, then the delay of each of 40 cycles.
        The fit is driven by vctrl as recorded and takes each cycle's delay
        as the mean over the eight stages' entry times, as the model does. Its
-       gain must lie within 30% of the table's slope
+       gain must lie within 30% of the table's slope. A slow part that lands
+       at the end of its grid (2 µs) with at most a tenth of the gain is too
+       slow for the record to place: one lag is then fitted alone, and the
+       share is 0
    * - pump_lag, pump_coupling
      - lag (s) of the pump's copy of vctrl, and the charge (C) that each
        transfer gains per volt of vctrl above that copy
