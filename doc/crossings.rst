@@ -9,10 +9,12 @@ CI, at the crossings that its ranges allow. sweeps/crossings.toml adds four such
 corners to signoff/guisca.toml, and ``make crossings`` runs the eight block
 benches at them with ``signoff sim sweeps/crossings.toml BENCH --corner
 ss_cold,ff_hot_low,ss_low_rc,ff_high_rc -j 2``. The figures below come from one
-run of that target on commit 309ab34 of branch integrate. Every figure comes
-from the schematic with estimated wire loads and nominal devices. The run took
-107.6 minutes of CPU and 60 minutes on the machine, with two ngspice processes
-at a time.
+run of that target on commit b1960af of main, after the pump's fast dummy
+buffer and the faster line_bias amplifiers. Every figure comes from the
+schematic with estimated wire loads and nominal devices. The run took about 29
+minutes on the machine, with two ngspice processes at a time; its CPU time was
+not recorded. The figures of the run on 309ab34, before those changes, are in
+the history of this file.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +56,9 @@ Results
 Only the line and combiner benches feed rows of the sign-off. The other six
 feed no row, so their figures are compared with the design targets of the
 architecture's Operation, Analog blocks and Budgets sections, which are not
-limits. Each figure is followed by met or missed against its row or target. At
-ss_cold the line bench printed its figures but signoff voided the run (error),
-because a measure that other figures use found nothing.
+limits. Each figure is followed by met or missed against its row or target.
+The pump bench exits with a failure at ss_cold and ff_hot_low, where its dummy
+check misses; it prints its other figures first.
 
 .. list-table::
    :header-rows: 1
@@ -74,68 +76,78 @@ because a measure that other figures use found nothing.
        | band_overlap, at least 1 ps
        | band8_sampler_margin, at least 0 ns
        | tap_high_gap, at most 250 ps
-     - | 4.31, error
-       | 14.07, error
-       | 1676, error
-       | 1.99, error
-       | 15065, error
-     - | 2.90, met
-       | 7.04, met
-       | 1051, met
-       | 0.96, met
-       | 48.2, met
-     - | 3.49, met
-       | 7.57, met
-       | 923, met
-       | 1.58, met
-       | 50.8, met
-     - | 3.22, met
-       | 11.64, met
-       | 1341, met
-       | 1.42, met
-       | 66.9, met
+     - | 4.28, met
+       | 13.86, met
+       | 1655, met
+       | 2.02, met
+       | 101.2, met
+     - | 2.86, met
+       | 6.78, met
+       | 973, met
+       | 0.89, met
+       | 40.1, met
+     - | 3.48, met
+       | 7.33, met
+       | 853, met
+       | 1.57, met
+       | 52.3, met
+     - | 3.18, met
+       | 11.43, met
+       | 1345, met
+       | 1.38, met
+       | 74.2, met
    * - linebias
      - | I(vfast)/I0, 1.4 to 1.8
        | R (Ω)
        | vlo and vfast (V)
      - | 1.794, met
        | 2744
-       | 0.539, 0.779
+       | 0.539, 0.781
      - | 1.789, met
        | 2277
-       | 0.336, 0.658
+       | 0.336, 0.668
      - | 1.789, met
        | 2242
-       | 0.368, 0.691
-     - | 1.791, met
+       | 0.368, 0.701
+     - | 1.792, met
        | 2787
-       | 0.506, 0.761
+       | 0.506, 0.765
    * - pump
      - | up and down within 1% from vlo to vhi
        | pump_mismatch_max_pct, 0.35 to 1.0 V
-     - | 11.9% at 0.85 V, missed
-       | 119.8
-     - | 0.19%, met
-       | 0.19
-     - | 0.0014%, met
-       | 10.6
-     - | 0.0039%, met
+       | dummy back within 1 mV of its offset before the next pulse
+       | overlap charge at 0.35, 0.7 and 1.0 V (fC)
+     - | 12.6% at 0.85 V, missed
+       | 120.4
+       | 1.52 mV left, missed
+       | 0.18, 0.03, −23.9
+     - | 0.011%, met
+       | 0.020
+       | 1.00 mV left, missed
+       | 7.24, 0.18, −0.41
+     - | 0.0019%, met
+       | 11.7
+       | in 1.62 ns, met
+       | 1.20, 0.09, −4.41
+     - | 0.0054%, met
        | 0.005
+       | in 1.89 ns, met
+       | −0.02, 0.06, −0.04
    * - pfd
      - | reset overlap, at most 0.5 ns
        | up minus dn at ±3 ps (ps)
        | pfd_release_pairs_next_ref
      - | 0.39 ns, met
-       | −3.29, 3.33
+       | −3.21, 3.16
        | 1, met
      - | 0.27 ns, met
-       | −3.02, 3.38
+       | −3.10, 3.49
        | 1, met
      - | 0.38 ns, met
-       | −3.03, 3.37
+       | −3.01, 3.33
        | 1, met
      - | 0.23 ns, met
-       | −3.27, 3.36
+       | −3.16, 3.26
        | 1, met
    * - sampler
      - | window early and late, 60 to 150 ps
@@ -191,46 +203,23 @@ vlo is the linebias bench's turn-on voltage and vhi is vfast + 0.1 V at the
 same corner. The pump's matching target is judged on the sweep points of the
 pump bench that lie inside that window. pump_mismatch_max_pct is printed over
 the bench's fixed sweep of 0.35 to 1.0 V, which runs past vhi at every
-crossing. At ss_low_rc its 10.6% lies at 1.0 V, above vhi (0.79 V), and is not
-a failure.
-
-Wall time per run, on a machine shared with other work, was 6.8 to 10.5 minutes
-for the line bench, 4.3 to 6.7 for the pump, 6.0 to 6.3 for the sampler, 2.6 to
-3.1 for the pfd and at most 2 minutes for each of the others.
+crossing. At ss_low_rc its 11.7% lies at 1.0 V, above vhi (0.80 V), and is not
+a failure; so is the −4.41 fC of overlap charge there.
 
 Failures
 --------
 
 Line bench at ss_cold
-   The run of band 14 at vfast ends before tap 8 falls for the second time, so
-   ``meas tran tf8 ... fall=2`` fails. The bench sets each stop time to
-   6.2 ns plus the delay of the band above (15.15 ns here). At ss_cold t0
-   rises late (4.19 ns, through ref_buffer and the input dummy stage) and the
-   taps are high for 2.25 to 2.37 ns, so t8 falls at 15.17 ns. tf8 keeps its
-   preset zero, which gives band 14 a high time of −12.8 ns, a tap_high_gap of
-   15065 ps and a t8_high_margin_min_ns of −9.3 ns. signoff voids the whole
-   run, so no row is judged at ss_cold. The circuit is not at fault. The
-   other taps of the same run give gaps up to 111 ps (band 14, tap 7). A probe
-   deck kept outside the project, run with ``signoff sim`` at ss_cold, repeated
-   bands 15 and 14 with the band 14 run 1 ns longer: band 14's delay was
-   8.625 ns as in the bench, t8 fell at 15.166 ns and its high-time gap was
-   101 ps. The other figures that the bench printed at ss_cold do not depend on
-   tf8 and are shown above, but signoff holds no row to them.
-
-   The runs at vfast now stop 1 ns later (``let tstop = 7.2e-9 +
-   delay_fast[b+1]``). The line bench was run again at ss_cold on commit
-   ab2c339 of main, which also has the input dummy stage taken out and the
-   tap buffers of the offset attempt 3 (``signoff sim sweeps/crossings.toml
-   line --corner ss_cold``): band_low 4.34 ns, band_high 14.09 ns,
-   band_overlap 1677 ps, band8_sampler_margin 2.07 ns and tap_high_gap
-   128 ps, every row met. The other benches and crossings were not run again
-   on that commit.
+   In the run on 309ab34 the run of band 14 at vfast ended before tap 8 fell
+   for the second time, and signoff voided the whole run at ss_cold. The runs
+   at vfast now stop 1 ns later (``let tstop = 7.2e-9 + delay_fast[b+1]``),
+   and every line row is met at ss_cold in the run above.
 
 Pump matching at ss_cold
    Above about 0.81 V the up current no longer follows the down current, so the
    pump misses the architecture's 1% match from vlo to vhi (0.54 to 0.88 V at
-   ss_cold). At 0.85 V the up current is 37.8 µA against 42.6 µA down (−11.9%),
-   and at 1.0 V 15.2 µA against 60.7 µA. The up cascode p7 has its gate on
+   ss_cold). At 0.85 V the up current is 37.8 µA against 42.9 µA down (−12.6%),
+   and at 1.0 V 15.2 µA against 61.1 µA. The up cascode p7 has its gate on
    vctrl, so up_mirror sits one source-to-gate voltage of p7 above vctrl. At ss
    and −40 °C that is 0.75 V, which leaves the up source p2 with 0.16 V across
    it at 0.80 V and 0.11 V at 0.85 V. The up current peaks at 0.80 V and falls
@@ -253,18 +242,31 @@ Pump matching at ss_cold
    (vlo to vfast + 0.1 V of its line_bias), so that this case can stand as a
    row.
 
+Dummy node at ss_cold and ff_hot_low
+   The pump bench asks dummy to come back within 1 mV of its offset before
+   the next transfer. It is 1.52 mV away at ss_cold and 1.00 mV at ff_hot_low
+   when the next pulse starts, so the bench fails there; at the other two
+   crossings it settles in 1.6 and 1.9 ns. The cause was not probed. Not
+   mended; listed as crossing_pump_dummy.
+
+Overlap charge at the low end at ff_hot_low
+   With both switches on for 0.5 ns at vctrl = 0.35 V, which lies inside the
+   window at ff_hot_low (vlo 0.336 V), the pump puts 7.24 fC into vctrl, about
+   216 ps of phase at the 33.5 µA it carries there. The pump before the fast
+   dummy buffer gave 0.44 fC at the same point (run on 309ab34). 0.35 V is
+   the bottom of the output range that the dummy amplifier's sizes were
+   chosen for; the cause was not probed. The loop locked between 0.67 and
+   0.75 V at the three sign-off corners (loop bench runs on b1960af), but a
+   lock near vlo would carry this offset. Not mended; listed as
+   crossing_pump_low_end.
+
 Notes
 -----
 
-At ff_hot_low the 0.35 V point of the pump bench lies inside the window
-(vlo is 0.336 V) and its overlap charge is 0.44 fC, 11.1 ps at 40 µA. The
-pump bench gave 0.9 to 3.0 ps for the same figure at tt, ss_hot and ff_cold
-(design review table, finding 5). No row holds it.
-
-The line's delay tuning ratio (delay at vlo over delay at vfast) is 1.30 at
-its lowest, at ss_low_rc. At ff_hot_low band 15 at vfast is 4.64 ns, so the
-line bench finds the one-period point of its kept band at 0.61 V, below vfast.
-No row covers either figure.
+The line's delay tuning ratio (delay at vlo over delay at vfast) is 1.28 at
+its lowest, at ss_low_rc. At ff_hot_low the line bench's lowest t8 high-time
+margin over all bands is −0.02 ns; the margin over the bands that the search
+visits, which the row band8_sampler_margin holds, is 0.89 ns.
 
 The combiner figures fall outside 49% to 51% at ss_cold (47.03%) and
 ff_hot_low (52.27%). That range belongs to the drawn block's own row,
@@ -277,5 +279,4 @@ Not run
 The duty, offset, model, loop and logic benches and the flow were not run at
 the crossings. No mismatch sample was drawn, the skewed corners sf and fs were
 not crossed with supply or temperature, and nothing was simulated on an
-extracted layout. Each bench ran once at each crossing, and the line bench a
-second time at ss_cold.
+extracted layout. Each bench ran once at each crossing.
