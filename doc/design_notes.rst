@@ -449,4 +449,6 @@ schematic with estimated wire loads.
        step (was 40), the step run 26 cycles after the step (was 34),
        still three time constants at ss_hot. Loop bench runs on b1960af,
        three at once on 8 cores: 26.4, 24.9 and 32.6 CPU minutes at tt,
-       ss_hot and ff_cold; model bench 4.4, 3.1 and 6.4.
+       ss_hot and ff_cold; model bench 4.4, 3.1 and 6.4. The whole CI then
+       took 185.3 CPU minutes and 31.2 minutes (CI run of 9112c3e), still 5.3
+       CPU minutes over the aim (ci_time on the pending list).

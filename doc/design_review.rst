@@ -13,7 +13,7 @@ belongs to the drawn edge combiner and is not yet covered.
 
 A finding is covered once the named run exists and has been run at the
 corners given, all on the schematic. "CI sign-off run" is the run of
-.ci/run on a clean clone of 462bd2a on 2026-12-21, which ran signoff/guisca.toml whole; "``signoff sim`` runs" are single
+.ci/run on a clean clone of 9112c3e on 2026-12-21, which ran signoff/guisca.toml whole; "``signoff sim`` runs" are single
 benches run at one corner each while the blocks were built. "Not yet covered" names the part or
 bench that will cover it.
 
@@ -34,8 +34,8 @@ bench that will cover it.
      - A t0 tap buffer, identical to the other eight and identically loaded,
        feeds the PFD and the sampler. Line delay, "30 ps long" and static
        phase error are all taken from t0 to t8.
-     - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8, 1.5, 1.9
-       and 0.1 ps and 12.2, 12.1 and 13.8 ps at tt, ss_hot and ff_cold
+     - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8, 0.8, 0.1
+       and 1.1 ps and 9.8, 8.6 and 11.0 ps at tt, ss_hot and ff_cold
        (CI sign-off run). Line bench: tap_interval_1_ps to
        tap_interval_8_ps at all five corners (same run). Duty bench at
        every corner: not yet covered (duty).
@@ -47,8 +47,8 @@ bench that will cover it.
        Each tap input of pfd, phase_sampler and enable_retime enters through
        one clkbuf_1, and fill buffers make up taps with fewer users (t0
        carries a disabled detector).
-     - Line bench: tap_interval_spread_ps 11.5 ps at tt, 10.6 at ss_hot,
-       12.8 at ff_cold, 24.7 at sf and 7.9 at fs (CI sign-off run). Duty rows:
+     - Line bench: tap_interval_spread_ps 14.4 ps at tt, 17.5 at ss_hot,
+       16.0 at ff_cold, 14.6 at sf and 9.2 at fs (CI sign-off run). Duty rows:
        not yet covered (duty).
    * - 3
      - res_xhigh_po's temperature coefficient (−2.5e-3/K) is dropped by
@@ -68,11 +68,10 @@ bench that will cover it.
      - Band 0 near 0.64 and band 15 near 1.16 periods at vfast at typical, a
        tuning ratio of 1.4 to 1.8, and pump matching up to vhi = vfast + 0.1 V.
      - Line bench rows band_low, band_high and band_overlap, met at tt,
-       ss_hot and ff_cold (CI sign-off run: band_low 4.28 ns at ss_hot,
-       least overlap 918 ps at ff_cold) and at the four crossings (make
-       crossings on 309ab34, the line again at ss_cold on ab2c339: 4.34
-       ns). The tuning ratio is 1.30 at its lowest (ss_low_rc), below the
-       plan's 1.4. Pump matching up to vhi fails at ss_cold above 0.80 V
+       ss_hot and ff_cold (CI sign-off run: band_low 4.21 ns at ss_hot,
+       least overlap 904 ps at ff_cold) and at the four crossings (make
+       crossings on b1960af: band_low 4.28 ns at ss_cold). The tuning
+       ratio is 1.28 at its lowest (ss_low_rc), below the plan's 1.4. Pump matching up to vhi fails at ss_cold above 0.80 V
        (crossings record, listed as crossing_pump_match). The drift case in
        the model: not yet covered (model).
    * - 5
@@ -138,7 +137,7 @@ bench that will cover it.
        minus the band's delay plus 150 ps.
      - Line bench: t8_high_margin_search_ns, the worst band that the search
        visits, as the project's row band8_sampler_margin at tt, ss_hot,
-       ff_cold, sf and fs (0.46 ns at ff_cold, 1.8 ns or more elsewhere,
+       ff_cold, sf and fs (0.44 ns at ff_cold, 1.8 ns or more elsewhere,
        CI sign-off run). The model's sampler reads levels as phase_sampler
        does, with tap 8's high time from the measured high_gap of each band
        (doc/model.rst).
@@ -159,8 +158,8 @@ bench that will cover it.
        short and after a 50 ps step of the reference period, on transistors
        and in the model started from the same band, vctrl and reference, and
        prints the worse difference as agreement_pct. The two decays excite
-       the loop, so a gain off by two moves them. Met: 10.0%, 8.0% and
-       12.4% at tt, ss_hot and ff_cold (CI sign-off run), once the pump's
+       the loop, so a gain off by two moves them. Met: 7.1%, 5.8% and
+       5.2% at tt, ss_hot and ff_cold (CI sign-off run), once the pump's
        dummy node and reference and the line_bias amplifier were mended
        (finding 18).
    * - 12
@@ -181,8 +180,8 @@ bench that will cover it.
      - A fixed-seed mismatch run of charge_pump and pfd at the slow corner,
        whose 3-sigma error plus the nominal loop's error is held to 30 ps.
      - Offset bench, row static_phase_mismatch, 10 samples at tt, ss_hot
-       and ff_cold (CI sign-off run): 3σ about the mean −21.3 to 24.1 ps,
-       −20.7 to 25.4 ps and −18.0 to 19.2 ps.
+       and ff_cold (CI sign-off run): 3σ about the mean −21.2 to 24.0 ps,
+       −20.6 to 25.2 ps and −17.8 to 18.8 ps.
    * - 14
      - With two starved inverters a stage, stage 8 drove only its tap
        buffer while stages 1 to 7 also drove the next stage, and the t0
@@ -229,7 +228,7 @@ bench that will cover it.
        1.5 pF then gave 8.04, 4.29 and 10.87 MHz (model bench, CI run of
        ab2c339) from the decay 300 ps short. Read as the small-signal decay
        at lock, with three fixed 0.5 pF units and one on band bit 3
-       (finding 18): 7.23, 5.11 and 10.64 MHz (CI sign-off run).
+       (finding 18): 7.61, 5.40 and 10.37 MHz (CI sign-off run).
    * - 17
      - The combiner's own row allowed four times its share of the duty
        budget.
@@ -259,10 +258,12 @@ bench that will cover it.
        error's trend over eight cycles is under 0.2 ps a cycle.
      - Rows loop_overshoot and held_drift at tt, ss_hot and ff_cold, and
        bandwidth with the new definition at the same corners (CI sign-off
-       run): overshoot 0.97%, 0.96% and 1.01%; held drift 0.151, 0.227
-       and 0.202 ps a cycle, so held_drift stays open at ss_hot and
-       ff_cold; bandwidth 7.23, 5.11 and 10.64 MHz. Design notes: the pump
-       settling run and the running line's lag at each corner.
+       run of 9112c3e): overshoot 0.17%, 0.20% and 0.24%; held drift
+       0.048, 0.068 and 0.020 ps a cycle; bandwidth 7.61, 5.40 and 10.37
+       MHz. The held drift stayed open in the CI run of 462bd2a (0.227 ps
+       a cycle at ss_hot) until the line_bias amplifier that holds vfast
+       was made fast enough to restore it within two cycles. Design notes:
+       the pump settling run, its probe and the running line's lag.
    * - 19
      - agreement_pct fitted the step decay over 6 cycles, under one time
        constant, less the held mean, which is not the final value while
@@ -271,12 +272,12 @@ bench that will cover it.
      - the row could not tell a right model from a wrong one
      - Each decay is fitted with an exponential and its own final value
        (decay.settling), and the fit fails when the record spans under
-       three time constants; the step run records 34 cycles after the
-       step.
+       three time constants; the step run records 26 cycles after the
+       step, 3.6 time constants at ss_hot.
      - Tests of the fit (an exponential with an offset within 2%, a
        factor of two, a record under three time constants, ringing and
-       garbled input fail). Loop bench, CI sign-off run: agreement 10.0%,
-       8.0% and 12.4% at tt, ss_hot and ff_cold.
+       garbled input fail). Loop bench, CI sign-off run: agreement 7.1%,
+       5.8% and 5.2% at tt, ss_hot and ff_cold.
    * - 20
      - The closed loop took over the specification's 30 minutes a corner
        (38.1 CPU minutes at ff_cold in the run of ab2c339), and the
@@ -285,8 +286,12 @@ bench that will cover it.
        landing once the layout and flow are in
      - The start and step decays run as two ngspice processes beside
        the model's block runs, the start run begun as soon as its preset
-       is known. The loop bench's time-out is 30 minutes.
-     - Loop bench in the CI sign-off run: 22, 20 and 27 minutes from start
-       to end at tt, ss_hot and ff_cold, 35.6, 31.8 and 43.6 CPU minutes.
+       is known. The loop bench's time-out is 30 minutes. With the slow
+       part of the line gone, the step run records 26 cycles after the
+       step and the block runs are shorter.
+     - Loop bench in the CI sign-off run of 9112c3e: 15.4, 15.0 and 18.5
+       minutes from start to end at tt, ss_hot and ff_cold, 23.3, 22.2 and
+       25.0 CPU minutes; the whole CI 31.2 minutes and 185.3 CPU minutes
+       (ci_time on the pending list).
        The whole CI took 51.9 minutes and 300.6 CPU minutes, which misses
        the 40 minutes and 180 CPU minutes; listed as ci_time.
