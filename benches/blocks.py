@@ -41,7 +41,7 @@ LAG_FIRST_EDGE = 0.1e-9
 # cycles from rest before the baseline, cycles of baseline, and cycles after the charge
 LAG_START_CYCLES = 2
 LAG_BASE_CYCLES = 4
-LAG_CYCLES = 40
+LAG_CYCLES = 30
 # vctrl is held only through this, which pulls back 0.1% of the step over the run
 LAG_HOLD_OHMS = 100e6
 LAG_SAMPLE = 0.05e-9

@@ -98,8 +98,6 @@ let charge = 0
 let node_skew = 0
 let charge_a = 0
 let skew_a = 0
-let charge_b = 0
-let skew_b = 0
 let charge_first = 0
 let skew_first = 0
 let edge_at = 0
@@ -110,7 +108,6 @@ let zero = 0
 let target = 0
 let found = 0
 let pass = 0
-let side = 0
 let runs = 0
 let first_half = 0
 let second_half = 0
@@ -127,7 +124,8 @@ alterparam vlock = $&vfast_v
 * skew search
 * Each run integrates the current into vctrl over two cycles, after two compared ones, and
 * reads the skew at the line nodes on the first edge pair of that span. The first run is at
-* zero skew; then pairs of runs 5 ps either side of the estimated zero, until a pair brackets it.
+* zero skew; each next run lies 5 ps past the estimated zero, on the far side from the run
+* before, until two runs in a row bracket zero net charge.
 let pass = 0
 while pass < 7
   let skew_s = skew_now*1e-12
@@ -169,32 +167,26 @@ while pass < 7
     let ideal_slope = icp*1e3
     let target = node_skew - charge/ideal_slope
   else
-    if side = 0
-      let skew_a = node_skew
-      let charge_a = charge
-    else
-      let skew_b = node_skew
-      let charge_b = charge
-      let slope = (charge_b - charge_a)/(skew_b - skew_a)
-      if slope <= 0
-        echo "offset bench failed: net charge does not rise with skew"
-        break
-      end
-      let zero = skew_a - charge_a/slope
-      if charge_a*charge_b <= 0
-        let found = 1
-        break
-      end
-      let target = zero
+    let slope = (charge - charge_a)/(node_skew - skew_a)
+    if slope <= 0
+      echo "offset bench failed: net charge does not rise with skew"
+      break
     end
-    let side = 1 - side
+    let zero = skew_a - charge_a/slope
+    if charge_a*charge <= 0
+      let found = 1
+      break
+    end
+    let target = zero
   end
+  let skew_a = node_skew
+  let charge_a = charge
 
   * next source skew, from the offset between source and line nodes in this run
-  if side = 0
+  if charge_a > 0
     let skew_now = skew_now + target - node_skew - 5
   else
-    let skew_now = skew_now + 10
+    let skew_now = skew_now + target - node_skew + 5
   end
   let pass = pass + 1
 end
@@ -211,7 +203,7 @@ echo "slope_ratio = $&slope_ratio"
 echo "settle_drift_fc = $&drift"
 echo "runs = $&runs"
 if found = 0
-  echo "offset bench failed: no pair of runs brackets zero net charge"
+  echo "offset bench failed: no two runs in a row bracket zero net charge"
 else
   if slope_ratio < 0.5
     echo "offset bench failed: slope at the zero is under half the pump current (dead zone)"

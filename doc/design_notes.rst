@@ -451,4 +451,17 @@ schematic with estimated wire loads.
        three at once on 8 cores: 26.4, 24.9 and 32.6 CPU minutes at tt,
        ss_hot and ff_cold; model bench 4.4, 3.1 and 6.4. The whole CI then
        took 185.3 CPU minutes and 31.2 minutes (CI run of 9112c3e), still 5.3
-       CPU minutes over the aim (ci_time on the pending list).
+       CPU minutes over the aim.
+   * - offset bench, model bench
+     - The last 5.3 CPU minutes over the aim (CI run of 9112c3e). The offset
+       bench ran three runs a sample, a first at zero skew and then a pair
+       5 ps either side of the estimated zero, 90 runs over its 30 samples.
+     - Each run after the first lies 5 ps past the estimated zero on the
+       far side from the run before, and two runs in a row that bracket zero
+       net charge end the search: two runs a sample. 10 samples at tt and at
+       ss_hot (``signoff sim`` runs on the change): 3σ about the mean −21.0
+       to 23.8 ps and −20.5 to 25.2 ps, against −21.2 to 24.0 ps and −20.6
+       to 25.2 ps with three runs. The running line's record is 30 cycles
+       after the charge. The pump's record stays at 24 cycles after the
+       step: with 16, the fit at ff_cold left 9.4% of the record unexplained
+       against the fit's limit of 10% (model bench run on the change).

@@ -98,7 +98,7 @@ Parameters
      - the kept band's line running at its lock point from ref_buffer at
        200 MHz with its tap loads, vctrl floating on the loop filter beside
        line_bias and the pump with its switches off; a pump-like charge of
-       about 10 mV just after a t0 edge, then the delay of each of 40 cycles.
+       about 10 mV just after a t0 edge, then the delay of each of 30 cycles.
        The fit is driven by vctrl as recorded and takes each cycle's delay
        as the mean over the eight stages' entry times, as the model does. Its
        gain must lie within 30% of the table's slope. A slow part that lands

@@ -304,7 +304,7 @@ class PumpSettling(unittest.TestCase):
 
     def test_garbled(self):
         record = settling_record(12e-9, -0.9e-15)
-        for args in ((record[:20], 10e-3, 3.75e-9), (np.where(record > 0, np.nan, record), 10e-3, 3.75e-9),
+        for args in ((record[:blocks.PUMP_AFTER - 1], 10e-3, 3.75e-9), (np.where(record > 0, np.nan, record), 10e-3, 3.75e-9),
                      ("0.1 0.2", 10e-3, 3.75e-9), (record, 0.0, 3.75e-9), (record, 10e-3, -1e-9),
                      (record, float("nan"), 3.75e-9), ([], 10e-3, 3.75e-9)):
             with self.assertRaises(blocks.BlockError):
