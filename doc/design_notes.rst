@@ -464,4 +464,10 @@ schematic with estimated wire loads.
        to 25.2 ps with three runs. The running line's record is 30 cycles
        after the charge. The pump's record stays at 24 cycles after the
        step: with 16, the fit at ff_cold left 9.4% of the record unexplained
-       against the fit's limit of 10% (model bench run on the change).
+       against the fit's limit of 10% (model bench run on the change). The
+       CI run of 6d5275f then took 209.6 CPU minutes and 37.4 minutes: the
+       offset runs took 30.6 minutes against 44.2, but the benches that did
+       not change took about a tenth longer than in the run of 9112c3e (the
+       loop bench's own CPU figures 77.6 against 70.5 minutes), so the
+       machine's load moves the total by more than the aim's margin. Still
+       on the pending list as ci_time.

@@ -13,7 +13,7 @@ belongs to the drawn edge combiner and is not yet covered.
 
 A finding is covered once the named run exists and has been run at the
 corners given, all on the schematic. "CI sign-off run" is the run of
-.ci/run on a clean clone of 9112c3e on 2026-12-21, which ran signoff/guisca.toml whole; "``signoff sim`` runs" are single
+.ci/run on a clean clone of 6d5275f on 2026-12-21, which ran signoff/guisca.toml whole; "``signoff sim`` runs" are single
 benches run at one corner each while the blocks were built. "Not yet covered" names the part or
 bench that will cover it.
 
@@ -158,7 +158,7 @@ bench that will cover it.
        short and after a 50 ps step of the reference period, on transistors
        and in the model started from the same band, vctrl and reference, and
        prints the worse difference as agreement_pct. The two decays excite
-       the loop, so a gain off by two moves them. Met: 7.1%, 5.8% and
+       the loop, so a gain off by two moves them. Met: 7.1%, 5.3% and
        5.2% at tt, ss_hot and ff_cold (CI sign-off run), once the pump's
        dummy node and reference and the line_bias amplifier were mended
        (finding 18).
@@ -180,8 +180,8 @@ bench that will cover it.
      - A fixed-seed mismatch run of charge_pump and pfd at the slow corner,
        whose 3-sigma error plus the nominal loop's error is held to 30 ps.
      - Offset bench, row static_phase_mismatch, 10 samples at tt, ss_hot
-       and ff_cold (CI sign-off run): 3σ about the mean −21.2 to 24.0 ps,
-       −20.6 to 25.2 ps and −17.8 to 18.8 ps.
+       and ff_cold (CI sign-off run): 3σ about the mean −21.0 to 23.8 ps,
+       −20.5 to 25.2 ps and −17.7 to 18.8 ps.
    * - 14
      - With two starved inverters a stage, stage 8 drove only its tap
        buffer while stages 1 to 7 also drove the next stage, and the t0
@@ -228,7 +228,7 @@ bench that will cover it.
        1.5 pF then gave 8.04, 4.29 and 10.87 MHz (model bench, CI run of
        ab2c339) from the decay 300 ps short. Read as the small-signal decay
        at lock, with three fixed 0.5 pF units and one on band bit 3
-       (finding 18): 7.61, 5.40 and 10.37 MHz (CI sign-off run).
+       (finding 18): 7.61, 5.45 and 10.37 MHz (CI sign-off run).
    * - 17
      - The combiner's own row allowed four times its share of the duty
        budget.
@@ -258,9 +258,8 @@ bench that will cover it.
        error's trend over eight cycles is under 0.2 ps a cycle.
      - Rows loop_overshoot and held_drift at tt, ss_hot and ff_cold, and
        bandwidth with the new definition at the same corners (CI sign-off
-       run of 9112c3e): overshoot 0.17%, 0.20% and 0.24%; held drift
-       0.048, 0.068 and 0.020 ps a cycle; bandwidth 7.61, 5.40 and 10.37
-       MHz. The held drift stayed open in the CI run of 462bd2a (0.227 ps
+       run): overshoot 0.17%, 0.20% and 0.24%; held drift 0.048, 0.068
+       and 0.020 ps a cycle; bandwidth 7.61, 5.45 and 10.37 MHz. The held drift stayed open in the CI run of 462bd2a (0.227 ps
        a cycle at ss_hot) until the line_bias amplifier that holds vfast
        was made fast enough to restore it within two cycles. Design notes:
        the pump settling run, its probe and the running line's lag.
@@ -277,7 +276,7 @@ bench that will cover it.
      - Tests of the fit (an exponential with an offset within 2%, a
        factor of two, a record under three time constants, ringing and
        garbled input fail). Loop bench, CI sign-off run: agreement 7.1%,
-       5.8% and 5.2% at tt, ss_hot and ff_cold.
+       5.3% and 5.2% at tt, ss_hot and ff_cold.
    * - 20
      - The closed loop took over the specification's 30 minutes a corner
        (38.1 CPU minutes at ff_cold in the run of ab2c339), and the
@@ -289,9 +288,9 @@ bench that will cover it.
        is known. The loop bench's time-out is 30 minutes. With the slow
        part of the line gone, the step run records 26 cycles after the
        step and the block runs are shorter.
-     - Loop bench in the CI sign-off run of 9112c3e: 15.4, 15.0 and 18.5
-       minutes from start to end at tt, ss_hot and ff_cold, 23.3, 22.2 and
-       25.0 CPU minutes; the whole CI 31.2 minutes and 185.3 CPU minutes
-       (ci_time on the pending list).
+     - Loop bench in the CI sign-off run: 16.6, 15.5 and 20.1 minutes from
+       start to end at tt, ss_hot and ff_cold, 25.2, 23.9 and 28.5 CPU
+       minutes; the whole CI 37.4 minutes and 209.6 CPU minutes (185.3 in
+       the run before it on 9112c3e; ci_time on the pending list).
        The whole CI took 51.9 minutes and 300.6 CPU minutes, which misses
        the 40 minutes and 180 CPU minutes; listed as ci_time.

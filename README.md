@@ -15,22 +15,22 @@ bias (beta multiplier) ─► cp_opamp (pump replica amplifier)
 
 ## Results
 
-Every figure below comes from the CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit 9112c3e with an empty HOME, `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads; "model" figures come from the model fed by block simulations on the schematic at the same corner. No layout is extracted yet. Rows not met are on signoff/pending with their reasons.
+Every figure below comes from the CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit 6d5275f with an empty HOME, `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads; "model" figures come from the model fed by block simulations on the schematic at the same corner. No layout is extracted yet. Rows not met are on signoff/pending with their reasons.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | band_low | at most 4.55 ns | schematic | 3.22 ns | 4.21 ns | 2.44 ns | met |
 | band_high | at least 5.56 ns | schematic | 9.13 ns | 12.69 ns | 6.17 ns | met |
 | band_overlap | at least 1 ps | schematic | 1193 ps | 1370 ps | 904 ps | met |
-| bandwidth, small-signal at lock | 4 to 12 MHz | model | 7.61 MHz | 5.40 MHz | 10.37 MHz | met |
+| bandwidth, small-signal at lock | 4 to 12 MHz | model | 7.61 MHz | 5.45 MHz | 10.37 MHz | met |
 | lock_time | at most 4 µs | model | 1.05 µs | 1.02 µs | 1.09 µs | met |
 | ratio_settle | at most 2 cycles | model | 1.62 | 1.65 | 1.59 | met |
 | random_jitter (estimate) | at most 10 ps | model | 3.37 ps | 3.22 ps | 3.85 ps | met |
 | lock_tt, lock | locked | schematic | 1 | 1 | 1 | met |
 | static_phase | at most 30 ps | schematic | 0.8 ps | 0.1 ps | 1.1 ps | met |
-| static_phase_mismatch, 10 samples, 3σ about the mean | at most 30 ps | schematic | −21.2 to 24.0 ps | −20.6 to 25.2 ps | −17.8 to 18.8 ps | met |
+| static_phase_mismatch, 10 samples, 3σ about the mean | at most 30 ps | schematic | −21.0 to 23.8 ps | −20.5 to 25.2 ps | −17.7 to 18.8 ps | met |
 | power | at most 8 mW | schematic | 6.34 mW | | | met |
-| model_agreement | at most 20% | model and schematic | 7.1% | 5.8% | 5.2% | met |
+| model_agreement | at most 20% | model and schematic | 7.1% | 5.3% | 5.2% | met |
 | loop_overshoot, from 300 ps short | at most 5% | schematic | 0.17% | 0.20% | 0.24% | met |
 | held_drift, trend over the held cycles | at most 0.2 ps a cycle | schematic | 0.048 | 0.068 | 0.020 | met |
 | deterministic_jitter, stretch | at most 40 ps | schematic | 9.8 ps | 8.6 ps | 11.0 ps | printed, gates nothing |
@@ -51,28 +51,28 @@ The loop is first-order on transistors within a few percent: the start decay ove
 
 | Decay | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| from 300 ps short, model against transistors | 24.8 against 23.2 ns | 35.8 against 33.9 ns | 19.2 against 19.1 ns |
-| after the 50 ps period step, model against transistors | 21.8 against 22.9 ns | 33.9 against 35.5 ns | 16.0 against 16.9 ns |
+| from 300 ps short, model against transistors | 24.8 against 23.2 ns | 35.6 against 33.9 ns | 19.2 against 19.1 ns |
+| after the 50 ps period step, model against transistors | 21.8 against 22.9 ns | 33.7 against 35.5 ns | 16.0 against 16.9 ns |
 | small-signal bandwidth after the step, transistors | 6.95 MHz | 4.48 MHz | 9.43 MHz |
 | first held cycle of the start run | 26 | 34 | 23 |
 
-The band search on transistors and the model bench's search keep the same band at each corner (10, 3 and 15). The line_bias amplifier that holds vfast restores it within two cycles, so the line follows vctrl through one lag of 3.5 ns at tt and 3.1 ns at ff_cold, and at ss_hot through 4.8 ns with 4.3% of the response at 66 ns, where it was 19.0% at 43 ns (same run; design notes). The duty row under mismatch is set mostly by the TPL, clock buffer and combiner paths.
+The band search on transistors and the model bench's search keep the same band at each corner (10, 3 and 15). The line_bias amplifier that holds vfast restores it within two cycles, so the line follows vctrl through one lag of 3.5 ns at tt and 3.1 ns at ff_cold, and at ss_hot through 4.8 ns with 4.4% of the response at 47 ns, where it was 19.0% at 43 ns (same run; design notes). The duty row under mismatch is set mostly by the TPL, clock buffer and combiner paths.
 
 ![lock transient at tt](doc/lock_tt.png)
 
 The plot is the start run of the tt loop bench above (benches/plot_lock.py on its start_trace.txt; make loop-tt makes the same plot from a fresh run): t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl.
 
-Time of the same run on 8 cores: 31.2 minutes from start to end and 185.3 CPU-minutes (the user time of `.ci/run`), against the aim of 40 minutes and 180 CPU-minutes: the time is met, the CPU-minutes are missed by 5.3 (signoff/pending). The sign-off took 24.9 minutes for the rows and 6.1 for the faults. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
+Time of the same run on 8 cores: 37.4 minutes from start to end and 209.6 CPU-minutes (the user time of `.ci/run`), against the aim of 40 minutes and 180 CPU-minutes: the time is met, the CPU-minutes are missed (signoff/pending). The sign-off took 27.8 minutes for the rows and 9.5 for the faults. The run before it, on 9112c3e with three offset runs a sample and a longer running-line record, took 31.2 minutes and 185.3 CPU-minutes; the loop bench's own CPU figures rose by a tenth between the two runs on the same loop circuit, so the machine's load moves the CPU time by about that much. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
 
 | Bench | Runs | tt | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| loop, CPU, both closed-loop runs and the model beside them | 3 | 23.3 min | 22.2 min | 25.0 min | 70.5 min |
-| loop, start to end | | 15.4 min | 15.0 min | 18.5 min | |
-| model, CPU | 3 | 4.9 min | 4.5 min | 5.7 min | 15.1 min |
-| offset, wall, 10 samples a corner | 30 | | | | 44.2 min, longest 2.5 min |
-| duty, wall, 10 samples at tt and five corners | 15 | | | | 24.4 min, longest 2.5 min |
-| line, wall, five corners | 5 | | | | 24.8 min, longest 6.8 min |
-| combiner, wall, five corners | 5 | | | | 5.8 min, longest 1.5 min |
+| loop, CPU, both closed-loop runs and the model beside them | 3 | 25.2 min | 23.9 min | 28.5 min | 77.6 min |
+| loop, start to end | | 16.6 min | 15.5 min | 20.1 min | |
+| model, CPU | 3 | 5.6 min | 5.3 min | 6.2 min | 17.2 min |
+| offset, wall, 10 samples a corner, two runs a sample | 30 | | | | 30.6 min, longest 1.5 min |
+| duty, wall, 10 samples at tt and five corners | 15 | | | | 29.2 min, longest 2.9 min |
+| line, wall, five corners | 5 | | | | 30.8 min, longest 8.2 min |
+| combiner, wall, five corners | 5 | | | | 6.5 min, longest 1.7 min |
 | logic, no corner | 1 | | | | under 1 min |
 
 The planted faults, each a patch applied to a copy, were all caught in the same run:
@@ -80,7 +80,7 @@ The planted faults, each a patch applied to a copy, were all caught in the same 
 | Fault | Slip | Caught by |
 |---|---|---|
 | logic_ignores_long | the band search reads late and ignores long | logic_failures, 2 failures |
-| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 16.39 MHz at ff_cold |
+| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 16.40 MHz at ff_cold |
 | t8_buffer_on_dummy | the t8 tap buffer on the output dummy stage, so t0 to t8 spans nine stages | band_low, 4.70 ns at ss_hot |
 
 ## Operation
