@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/guisca.toml
 LOOP_TT = build/signoff/guisca.sim.loop/spec/loop/tt
 
-.PHONY: tools test lint synth reset-test loop-tt crossings signoff
+.PHONY: tools test lint synth reset-test loop-tt crossings signoff layout layout-plot
 
 tools:
 	command -v ngspice
@@ -52,3 +52,15 @@ crossings:
 
 signoff:
 	signoff run $(CONFIG)
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the script writes the gds last, so a gds means it ran to the end
+layout:
+	rm -f build/layout/edge_combiner.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/edge_combiner.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/edge_combiner.gds || (cat build/layout/magic.log; exit 1)
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/edge_combiner.gds doc/edge_combiner_layout.png
