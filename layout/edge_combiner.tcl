@@ -13,10 +13,10 @@ array set w {
     xf4n 2    xf4p 6
 }
 
-# tree row frame
-# yn is the top of every nmos diffusion and yp the bottom of every pmos one
-set tree {vss 0 yn 4.0 yN 4.9 yA 5.5 yB 6.1 yC 6.7 yD 7.3 yp 8.3 vdd 14.7}
-set tpl {vss 16.0 yn 19.5 t1 20.5 t2 21.1 t3 21.7 t4 22.3 t5 22.9 yp 23.9 vdd 31.8}
+# row frames
+# yn is the top of every nmos diffusion, yp the bottom of every pmos one, t the tracks between
+set tree {vss 0 yn 4.0 tn 4.9 ta 5.5 tb 6.1 yp 7.1 th 12.2 vdd 13.5}
+set tpl {vss 14.8 yn 18.3 t1 19.3 t2 19.9 t3 20.5 t4 21.1 t5 21.7 yp 22.7 vdd 30.6}
 set xmin -25.0
 set xmax 25.0
 
@@ -125,25 +125,22 @@ proc rails {row} {
     rect nwell [expr {$xmin - 0.2}] [expr {[dict get $row yp] - 0.6}] [expr {$xmax + 0.2}] [expr {$yd + 0.46}]
 }
 
-# nand2 with two swapped stacks and its inverter
-# the nand is mirror symmetric about x, with input a left of it for dir 1
-# the inverter sits on the side dir points to and its output column at 3.065
-proc gate {prefix x dir wn wp win wip swap} {
+# first level nand2 with two swapped stacks and its inverter
+# the nand mirrors about x, and the inverter sits on the dir side with its output column at 3.065
+proc gate {prefix x dir wn wp win wip} {
     global tree
     set row $tree
     set gx {}
     foreach local {-1.5 -0.5 0 0.5 1.5 2.5 3.065} { lappend gx [expr {$x + $dir * $local}] }
     lassign $gx xb xa xn xc xd xi xo
     set back [expr {-$dir}]
-    if {$swap} { set names {nc nd na nb pb pa} } else { set names {na nb nc nd pa pb} }
-    foreach slot {na nb nc nd pa pb} name $names { set dev($slot) xg$prefix$name }
 
-    device $dev(nb) n $wn $xb $row
-    device $dev(na) n $wn $xa $row
-    device $dev(nc) n $wn $xc $row
-    device $dev(nd) n $wn $xd $row
-    device $dev(pa) p $wp $xa $row
-    device $dev(pb) p $wp $xc $row
+    device xg${prefix}nb n $wn $xb $row
+    device xg${prefix}na n $wn $xa $row
+    device xg${prefix}nc n $wn $xc $row
+    device xg${prefix}nd n $wn $xd $row
+    device xg${prefix}pa p $wp $xa $row
+    device xg${prefix}pb p $wp $xc $row
     device xi${prefix}n n $win $xi $row
     device xi${prefix}p p $wip $xi $row
 
@@ -172,18 +169,83 @@ proc gate {prefix x dir wn wp win wip swap} {
     m1v $xo $i1 $j2
 
     # inputs and the nand output
-    set yN [dict get $row yN]
-    set yA [dict get $row yA]
-    set yB [dict get $row yB]
-    ngate $xb $row $yB
-    ngate $xd $row $yA
+    set tn [dict get $row tn]
+    set ta [dict get $row ta]
+    set tb [dict get $row tb]
+    ngate $xb $row $tb
+    ngate $xd $row $ta
     ngate $xa $row [expr {[dict get $row yp] - 0.25}]
     ngate $xc $row [expr {[dict get $row yp] - 0.25}]
     ngate $xi $row [expr {[dict get $row yp] - 0.25}]
-    foreach {vx vy} [list $xa $yA $xd $yA $xb $yB $xc $yB $xn $yN $xi $yN] { via1 $vx $vy }
-    m2h $yA $xa $xd
-    m2h $yB $xb $xc
-    m2h $yN $xn $xi
+    foreach {vx vy} [list $xa $ta $xd $ta $xb $tb $xc $tb $xn $tn $xi $tn] { via1 $vx $vy }
+    m2h $ta $xa $xd
+    m2h $tb $xb $xc
+    m2h $tn $xn $xi
+}
+
+# nand2 with its inverter in the middle, for the second and last levels
+# the nand mirrors about x, and the inverter output leaves on metal3 at 0.22 on the dir side
+proc centred {prefix x dir wn wp win wip swap} {
+    global tree
+    set row $tree
+    foreach {name local} {xb -3.2 xa -1.6 xl -0.8 xi 0 xo 0.22 xr 0.8 xc 1.6 xd 3.2} {
+        set $name [expr {$x + $dir * $local}]
+    }
+    if {$swap} { set names {nc nd na nb pb pa} } else { set names {na nb nc nd pa pb} }
+    foreach slot {na nb nc nd pa pb} name $names { set dev($slot) xg$prefix$name }
+
+    device $dev(nb) n $wn $xb $row
+    device $dev(na) n $wn $xa $row
+    device xi${prefix}n n $win $xi $row
+    device $dev(nc) n $wn $xc $row
+    device $dev(nd) n $wn $xd $row
+    device $dev(pa) p $wp $xa $row
+    device xi${prefix}p p $wip $xi $row
+    device $dev(pb) p $wp $xc $row
+
+    lassign [nrange $row $wn] n1 n2
+    lassign [prange $row $wp] p1 p2
+    lassign [nrange $row $win] i1 i2
+    lassign [prange $row $wip] j1 j2
+
+    # stacks, nand output columns and supplies
+    set back [expr {-$dir}]
+    to_vss $xb $back $row $wn
+    to_vss $xd $dir $row $wn
+    to_vss $xi $back $row $win
+    to_vdd $xa $back $row $wp
+    to_vdd $xc $dir $row $wp
+    to_vdd $xi $back $row $wip
+    rect metal1 [expr {$xb + $dir * 0.105}] $n1 [expr {$xa - $dir * 0.105}] $n2
+    rect metal1 [expr {$xc + $dir * 0.105}] $n1 [expr {$xd - $dir * 0.105}] $n2
+    foreach {xs xm} [list $xa $xl $xc $xr] {
+        set side [expr {$xm > $xs ? 1 : -1}]
+        rect metal1 [expr {$xs + $side * 0.105}] $n1 [expr {$xm + $side * 0.115}] $n2
+        rect metal1 [expr {$xs + $side * 0.105}] $p1 [expr {$xm + $side * 0.115}] $p2
+        m1v $xm $n1 $p2
+    }
+
+    # inputs and the nand output
+    set tn [dict get $row tn]
+    set ta [dict get $row ta]
+    set tb [dict get $row tb]
+    set top [expr {[dict get $row yp] - 0.25}]
+    ngate $xb $row $tb
+    ngate $xd $row $ta
+    foreach column [list $xa $xi $xc] { ngate $column $row $top }
+    foreach {vx vy} [list $xa $ta $xd $ta $xb $tb $xc $tb $xl $tn $xi $tn $xr $tn] { via1 $vx $vy }
+    m2h $ta $xa $xd
+    m2h $tb $xb $xc
+    m2h $tn $xl $xr
+
+    # inverter output
+    set yo [expr {($i1 + $i2) / 2.0}]
+    set yq [expr {($j1 + $j2) / 2.0}]
+    foreach yv [list $yo $yq] {
+        via1 $xo $yv
+        via2 $xo $yv
+    }
+    m3v $xo $yo $yq
 }
 
 # pin on metal3 from the bottom edge to an input track
@@ -198,23 +260,24 @@ proc pin {name x y} {
 
 # and tree
 # pairs mirror about x = 0, with each second level gate halfway between its inputs
-set x15 -20.2
-set x1537 -13.2
-set x37 -6.2
-set x26 6.2
-set x2648 13.2
-set x48 20.2
-set y [dict get $tree yA]
-set yb [dict get $tree yB]
+set x15 -20.8
+set x1537 -13.4
+set x37 -6.0
+set x26 6.0
+set x2648 13.4
+set x48 20.8
+set y [dict get $tree ta]
+set yb [dict get $tree tb]
+set yh [dict get $tree th]
 
 rails $tree
-gate 15 $x15 1 1 3 2 4 0
-gate 37 $x37 -1 1 3 2 4 0
-gate 26 $x26 1 1 3 2 4 0
-gate 48 $x48 -1 1 3 2 4 0
-gate 1537 $x1537 1 1 3 2 4 0
-gate 2648 $x2648 -1 1 3 2 4 1
-gate t 0 1 1.5 4 3 6 0
+gate 15 $x15 1 1 3 2 4
+gate 37 $x37 -1 1 3 2 4
+gate 26 $x26 1 1 3 2 4
+gate 48 $x48 -1 1 3 2 4
+centred 1537 $x1537 1 1 3 2 4 0
+centred 2648 $x2648 -1 1 3 2 4 1
+centred t 0 1 1.5 4 3 6 0
 
 # first level inputs
 foreach {a b x dir} [list p1 p5 $x15 1 p3 p7 $x37 -1 p2 p6 $x26 1 p4 p8 $x48 -1] {
@@ -224,30 +287,23 @@ foreach {a b x dir} [list p1 p5 $x15 1 p3 p7 $x37 -1 p2 p6 $x26 1 p4 p8 $x48 -1]
 
 # first to second level
 via1 [expr {$x15 + 3.065}] $y
-m2h $y [expr {$x15 + 3.065}] [expr {$x1537 - 0.5}]
+m2h $y [expr {$x15 + 3.065}] [expr {$x1537 - 1.6}]
 via1 [expr {$x37 - 3.065}] $yb
-m2h $yb [expr {$x37 - 3.065}] [expr {$x1537 + 0.5}]
+m2h $yb [expr {$x37 - 3.065}] [expr {$x1537 + 1.6}]
 via1 [expr {$x26 + 3.065}] $yb
-m2h $yb [expr {$x26 + 3.065}] [expr {$x2648 - 0.5}]
+m2h $yb [expr {$x26 + 3.065}] [expr {$x2648 - 1.6}]
 via1 [expr {$x48 - 3.065}] $y
-m2h $y [expr {$x48 - 3.065}] [expr {$x2648 + 0.5}]
+m2h $y [expr {$x48 - 3.065}] [expr {$x2648 + 1.6}]
 
-# second to last level
-# a1537 rides track c and a2648 track d, so both drops to their inputs are 1.2 um
-set yc [dict get $tree yC]
-set yd [dict get $tree yD]
-via1 [expr {$x1537 + 3.065}] $yc
-m2h $yc [expr {$x1537 + 3.065}] -3.6
-via1 -3.6 $yc
-m1v -3.6 $y $yc
-via1 -3.6 $y
-m2h $y -3.6 -0.5
-via1 [expr {$x2648 - 3.065}] $yd
-m2h $yd [expr {$x2648 - 3.065}] 3.6
-via1 3.6 $yd
-m1v 3.6 $yb $yd
-via1 3.6 $yb
-m2h $yb 3.6 0.5
+# second to last level, on metal3 above the pmos
+foreach {x dir end yt join} [list $x1537 1 -4.0 $y -1.6 $x2648 -1 4.0 $yb 1.6] {
+    set xo [expr {$x + $dir * 0.22}]
+    m3v $xo [dict get $tree yn] [expr {$yh + 0.165}]
+    m3h $yh $xo $end
+    m3v $end $yt [expr {$yh + 0.165}]
+    via2 $end $yt
+    m2h $yt $end $join
+}
 
 # toggle pulsed latch
 # one column for each n and p pair, 1.6 um apart so a net column fits in each gap
@@ -314,20 +370,19 @@ m2h $t5 $c1 [expr {$c8 + 0.8}]
 
 # pulse and pulse_b from the last gate
 # pulse lands on its track, pulse_b on the other two gate pads
-via2 0 [dict get $tree yN]
-m3v 0 [dict get $tree yN] $t1
-via2 0 $t1
+set tn [dict get $tree tn]
+via2 -0.8 $tn
+m3v -0.8 $tn $t1
+via2 -0.8 $t1
 set nq [npad $tpl]
 set pq [ppad $tpl]
-via1 3.065 $yc
-via2 3.065 $yc
-m3v 3.065 $yc [expr {$pq + 0.165}]
+m3v 0.22 [dict get $tree yn] [expr {$pq + 0.165}]
 via1 $c3 $nq
 via2 $c3 $nq
-m3h $nq $c3 3.065
+m3h $nq 0.22 $c3
 via1 $c2 $pq
 via2 $c2 $pq
-m3h $pq $c2 3.065
+m3h $pq $c2 0.22
 
 # supplies joined at both ends
 foreach x [list [expr {$xmin + 0.6}] [expr {$xmax - 0.6}]] dir {1 -1} {
@@ -356,5 +411,6 @@ foreach {name row} [list vss $tree vdd $tree] {
 }
 
 file mkdir build/layout
+gds datestamp 0
 gds write build/layout/edge_combiner.gds
 quit -noprompt
