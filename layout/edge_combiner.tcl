@@ -15,7 +15,7 @@ array set w {
 
 # row frames
 # yn is the top of every nmos diffusion, yp the bottom of every pmos one, t the tracks between
-set tree {vss 0 yn 4.0 tn 4.9 ta 5.5 tb 6.1 yp 7.1 th 12.2 vdd 13.5}
+set tree {vss 0 yn 4.0 ta 4.9 tn 5.5 tb 6.1 yp 7.1 th 12.2 vdd 13.5}
 set tpl {vss 14.8 yn 18.3 t1 19.3 t2 19.9 t3 20.5 t4 21.1 t5 21.7 yp 22.7 vdd 30.6}
 set xmin -25.0
 set xmax 25.0
@@ -249,9 +249,11 @@ proc centred {prefix x dir wn wp win wip swap} {
 }
 
 # pin on metal3 from the bottom edge to an input track
+# both pins of a pair run up to track b, so their metal3 is equally long
 proc pin {name x y} {
+    global tree
     set bottom -1.2
-    m3v $x $bottom $y
+    m3v $x $bottom [expr {[dict get $tree tb] + 0.165}]
     via2 $x $y
     box [um [expr {$x - 0.165}]] [um $bottom] [um [expr {$x + 0.165}]] [um [expr {$bottom + 0.33}]]
     label $name c metal3
