@@ -11,6 +11,8 @@ tools:
 	command -v vvp
 	command -v verilator
 	command -v yosys
+	command -v magic
+	command -v netgen
 	$(PYTHON) -c "import ctypes.util, sys; sys.exit(ctypes.util.find_library('ngspice') is None)"
 	$(PYTHON) -c "import numpy"
 

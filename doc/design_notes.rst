@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building the blocks and benches, with its
-cause and fix. Figures name the run they come from; all are from the
-schematic with estimated wire loads.
+cause and fix. Figures name the run they come from; they are from the
+schematic with estimated wire loads unless they name the extracted
+combiner.
 
 .. list-table::
    :header-rows: 1
@@ -471,3 +472,45 @@ schematic with estimated wire loads.
        loop bench's own CPU figures 77.6 against 70.5 minutes), so the
        machine's load moves the total by more than the aim's margin. Still
        on the pending list as ci_time.
+   * - edge_combiner, combiner bench
+     - With the combiner path, the TPL's pass gate and the inverter that
+       drives it sized up for mismatch (finding 21 of the design review),
+       the TPL's feedback outran the latch pulse: 238 ps from the pass
+       gate's opening to d against a 239 ps pulse, tpl_margin −1.6 ps at tt,
+       and the narrowest-pulse scan failed (combiner bench at tt, schematic
+       without wire loads).
+     - Tried first: feedback inverters f1 to f3 at L = 0.3. On the extracted
+       layout that loop took about 440 ps from out to d at tt, so d was
+       still moving when the next pulse opened the pass gate: 46.3% at tt
+       and no toggle at ss_hot and sf in the block bench (extracted,
+       ``signoff sim`` runs and a probe deck at tt on the layout of 65d427b
+       with f1 to f3 redrawn at L = 0.3). Kept: f1 to f3 back
+       at L = 0.15. The drawn wiring on f1 to f3 and d lengthens the loop
+       to 361 ps from the gate's opening against a 239 ps latch pulse
+       (tpl_margin 122 ps at tt, combiner bench on the extracted
+       combiner), and combiner_duty is 49.66 to 50.50% at five corners.
+   * - edge_combiner layout
+     - DRC met3.1 (four hits in the kit's KLayout deck, two in Magic's
+       rules) where the second level's metal3 run met its drop: both
+       shapes ended on the centre line and left a notch under 0.3 µm.
+     - The drop runs up to the outer edge of the horizontal run.
+   * - edge_combiner layout
+     - LVS found 48 nets against 46. The second level's metal3 started
+       2 µm below its run height and missed the inverter's via stack, so
+       a1537 and a2648 were cut off from their inverters.
+     - The metal3 starts at the nmos row, on the via stack.
+   * - duty bench
+     - duty_800 stays outside 46 to 54% with every device on the combiner
+       path, the TPL, the clock buffer's first stages and the detector
+       stack at 1 µm or more: 44.32 to 55.22% over 10 samples at tt, 3σ
+       about the mean, on the extracted combiner, while every sample lies
+       within 47.79 to 51.81% (``signoff sim`` run on f0fd4b6). With the
+       line 30 ps long one cycle in four is 30 ps short in its high time
+       in one TPL state and in its low time in the other, 48.8% and 51.2%
+       before any mismatch. Once the mean is centred the worse of the two
+       states falls on either side of 50% from sample to sample, so σ is
+       at least 1.2% and 3σ about the mean is at least 3.6%, plus the
+       mismatch.
+     - Not mended. An offset that keeps one state always the worse would
+       narrow the statistic but move every cycle away from 50%; the mean
+       stays centred and the row stays on the pending list.

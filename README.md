@@ -108,6 +108,9 @@ The line current is a floor I0 plus (vctrl − Vgs)/R from a converter degenerat
 | `make test` | Verilator lint and Yosys synthesis of guisca_ctrl, the Icarus reset test, and the tests of the measurement code |
 | `make loop-tt` | runs the closed loop on transistors at the typical corner and writes doc/lock_tt.png |
 | `make crossings` | block benches at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI |
+| `make layout` | builds the edge combiner's layout from layout/edge_combiner.tcl into build/layout |
+| `make layout-plot` | draws doc/edge_combiner_layout.png from that layout |
+| `signoff run signoff/edge_combiner.toml` | DRC, LVS and extraction of the drawn edge combiner, and its row on the extracted netlist |
 | `signoff run signoff/guisca.toml` | the whole sign-off |
 | `.ci/run` | CI: tools, tests, sign-off of every configuration, then the pending list |
 
@@ -143,12 +146,13 @@ guisca_ctrl (rtl/guisca_ctrl.sv) holds the reset synchroniser, the sequencer, th
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, on the kit's devices, with junction areas and estimated wire loads; delay_line.sp and guisca_analog.sp are the levels above the cells |
+| circuits/ | one hand-written SPICE subcircuit a block, on the kit's devices, with junction areas and estimated wire loads (none on edge_combiner, which is simulated extracted); delay_line.sp and guisca_analog.sp are the levels above the cells |
+| layout/ | the edge combiner's Magic script and the plot of its layout |
 | benches/ | ngspice decks of the block benches, the loop, model and logic benches with their measurement code, and the lock plot |
 | rtl/ | guisca_ctrl |
 | tb/ | the Icarus reset test and the testbench that runs the model around guisca_ctrl |
 | model/ | real-number model of the analog blocks |
 | sweeps/ | the crossings configuration, run by make crossings outside CI |
 | tests/ | tests of the measurement code; tests/cases/ holds the inputs written here, tests/faults/ the planted faults |
-| signoff/ | guisca.toml, the locked limits and the pending list |
-| doc/ | registers, model, design review, design notes and the lock plot |
+| signoff/ | guisca.toml, edge_combiner.toml, the locked limits and the pending list |
+| doc/ | registers, model, design review, design notes, the lock plot and the layout plot |
