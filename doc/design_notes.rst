@@ -486,9 +486,10 @@ combiner.
        ``signoff sim`` runs and a probe deck at tt on the layout of 65d427b
        with f1 to f3 redrawn at L = 0.3). Kept: f1 to f3 back
        at L = 0.15. The drawn wiring on f1 to f3 and d lengthens the loop
-       to 361 ps from the gate's opening against a 239 ps latch pulse
-       (tpl_margin 122 ps at tt, combiner bench on the extracted
-       combiner), and combiner_duty is 49.66 to 50.50% at five corners.
+       to 361 ps from the gate's opening against a 239 ps latch pulse at
+       tt, and tpl_margin is 103 ps at its least, at ff_cold (combiner
+       bench on the extracted combiner, CI run of 792969b);
+       combiner_duty is 49.66 to 50.50% at five corners (same run).
    * - edge_combiner layout
      - DRC met3.1 (four hits in the kit's KLayout deck, two in Magic's
        rules) where the second level's metal3 run met its drop: both
@@ -504,7 +505,8 @@ combiner.
        path, the TPL, the clock buffer's first stages and the detector
        stack at 1 µm or more: 44.32 to 55.22% over 10 samples at tt, 3σ
        about the mean, on the extracted combiner, while every sample lies
-       within 47.79 to 51.81% (``signoff sim`` run on f0fd4b6). With the
+       within 47.79 to 51.81% (``signoff sim`` run on f0fd4b6 and the CI
+       run of 792969b, the same figures). With the
        line 30 ps long one cycle in four is 30 ps short in its high time
        in one TPL state and in its low time in the other, 48.8% and 51.2%
        before any mismatch. Once the mean is centred the worse of the two

@@ -8,14 +8,14 @@ simulation was run for that reading, and each finding was checked here
 against the blocks as built, where they exist. A reading of the changed
 plan gave findings 14 to 17. A third reading, of the loop, logic and model as
 built, with the CI script run on a clean clone of 24b2f03 and every
-transistor netlist and lock trace read, gave findings 18 to 21; finding 21
-belongs to the drawn edge combiner and is not yet covered.
+transistor netlist and lock trace read, gave findings 18 to 21.
 
 A finding is covered once the named run exists and has been run at the
-corners given, all on the schematic. "CI sign-off run" is the run of
-.ci/run on a clean clone of 6d5275f on 2026-12-21, which ran signoff/guisca.toml whole; "``signoff sim`` runs" are single
-benches run at one corner each while the blocks were built. "Not yet covered" names the part or
-bench that will cover it.
+corners given, on the schematic with the edge combiner extracted from its
+layout. "CI sign-off run" is the run of .ci/run on a clean clone of 792969b
+on 2026-12-21, which ran signoff/edge_combiner.toml and signoff/guisca.toml
+whole; "``signoff sim`` runs" are single benches run at one corner each while
+the blocks were built.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,8 @@ bench that will cover it.
      - A t0 tap buffer, identical to the other eight and identically loaded,
        feeds the PFD and the sampler. Line delay, "30 ps long" and static
        phase error are all taken from t0 to t8.
-     - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8, 0.8, 0.1
-       and 1.1 ps and 9.8, 8.6 and 11.0 ps at tt, ss_hot and ff_cold
+     - Loop bench: static_phase_ps and dj_pp_ps from t0 and t8, 0.8, 0.2
+       and 1.3 ps and 9.6, 7.3 and 8.5 ps at tt, ss_hot and ff_cold
        (CI sign-off run). Line bench: tap_interval_1_ps to
        tap_interval_8_ps at all five corners (same run). Duty bench at
        every corner: not yet covered (duty).
@@ -47,8 +47,8 @@ bench that will cover it.
        Each tap input of pfd, phase_sampler and enable_retime enters through
        one clkbuf_1, and fill buffers make up taps with fewer users (t0
        carries a disabled detector).
-     - Line bench: tap_interval_spread_ps 14.4 ps at tt, 17.5 at ss_hot,
-       16.0 at ff_cold, 14.6 at sf and 9.2 at fs (CI sign-off run). Duty rows:
+     - Line bench: tap_interval_spread_ps 14.3 ps at tt, 12.2 at ss_hot,
+       11.3 at ff_cold, 10.6 at sf and 10.8 at fs (CI sign-off run). Duty rows:
        not yet covered (duty).
    * - 3
      - res_xhigh_po's temperature coefficient (−2.5e-3/K) is dropped by
@@ -69,7 +69,7 @@ bench that will cover it.
        tuning ratio of 1.4 to 1.8, and pump matching up to vhi = vfast + 0.1 V.
      - Line bench rows band_low, band_high and band_overlap, met at tt,
        ss_hot and ff_cold (CI sign-off run: band_low 4.21 ns at ss_hot,
-       least overlap 904 ps at ff_cold) and at the four crossings (make
+       least overlap 927 ps at ff_cold) and at the four crossings (make
        crossings on b1960af: band_low 4.28 ns at ss_cold). The tuning
        ratio is 1.28 at its lowest (ss_low_rc), below the plan's 1.4. Pump matching up to vhi fails at ss_cold above 0.80 V
        (crossings record, listed as crossing_pump_match). The drift case in
@@ -147,7 +147,14 @@ bench that will cover it.
      - hides a duty failure
      - A configuration of kind analog for edge_combiner, and the duty and
        loop benches run on its extracted netlist.
-     - Not yet covered (layout).
+     - signoff/edge_combiner.toml in the CI sign-off run: no DRC violation
+       in the kit's KLayout deck or Magic's full rules, LVS 72 devices and
+       11 ports matched, combiner_duty 49.66 to 50.50% at five corners. In
+       signoff/guisca.toml the cell has its layout key and no estimated
+       wire loads, so the duty, combiner and loop benches and the model's
+       block runs simulate the extracted netlist: duty_800_corners 48.2 to
+       51.5%, combiner_duty_tpl_states 48.4 to 51.3%, every loop row met
+       at tt, ss_hot and ff_cold.
    * - 11
      - A reference phase step is a one-cycle disturbance for a DLL, so the
        agreement row cannot see a loop gain wrong by a factor of two.
@@ -158,8 +165,9 @@ bench that will cover it.
        short and after a 50 ps step of the reference period, on transistors
        and in the model started from the same band, vctrl and reference, and
        prints the worse difference as agreement_pct. The two decays excite
-       the loop, so a gain off by two moves them. Met: 7.1%, 5.3% and
-       5.2% at tt, ss_hot and ff_cold (CI sign-off run), once the pump's
+       the loop, so a gain off by two moves them. Met: 7.0%, 5.3% and
+       15.8% at tt, ss_hot and ff_cold (CI sign-off run; 5.2% at ff_cold in
+       the CI run of 6d5275f), once the pump's
        dummy node and reference and the line_bias amplifier were mended
        (finding 18).
    * - 12
@@ -169,7 +177,7 @@ bench that will cover it.
      - Duty runs from both TPL states and reports the worse.
      - Combiner bench: duty_pct, the worse of duty_pct_state0 and
        duty_pct_state1, as the project's row combiner_duty_tpl_states at
-       tt, ss_hot, ff_cold, sf and fs (48.6% to 51.5%, CI sign-off run). Duty
+       tt, ss_hot, ff_cold, sf and fs (48.4% to 51.3%, CI sign-off run). Duty
        bench: runs from both states and prints the worse, as duty_800_corners
        at five corners and duty_800 over 10 samples at tt (figures in the
        README).
@@ -180,8 +188,8 @@ bench that will cover it.
      - A fixed-seed mismatch run of charge_pump and pfd at the slow corner,
        whose 3-sigma error plus the nominal loop's error is held to 30 ps.
      - Offset bench, row static_phase_mismatch, 10 samples at tt, ss_hot
-       and ff_cold (CI sign-off run): 3σ about the mean −21.0 to 23.8 ps,
-       −20.5 to 25.2 ps and −17.7 to 18.8 ps.
+       and ff_cold (CI sign-off run): 3σ about the mean −21.2 to 23.8 ps,
+       −20.6 to 25.0 ps and −18.1 to 18.9 ps.
    * - 14
      - With two starved inverters a stage, stage 8 drove only its tap
        buffer while stages 1 to 7 also drove the next stage, and the t0
@@ -228,13 +236,16 @@ bench that will cover it.
        1.5 pF then gave 8.04, 4.29 and 10.87 MHz (model bench, CI run of
        ab2c339) from the decay 300 ps short. Read as the small-signal decay
        at lock, with three fixed 0.5 pF units and one on band bit 3
-       (finding 18): 7.61, 5.45 and 10.37 MHz (CI sign-off run).
+       (finding 18): 7.52, 5.46 and 10.40 MHz (CI sign-off run).
    * - 17
      - The combiner's own row allowed four times its share of the duty
        budget.
      - the drawn block's row could not guard duty_800
      - combiner_duty is 49% to 51% in the locked limits.
-     - Not yet covered (layout).
+     - combiner bench of signoff/edge_combiner.toml on the extracted layout
+       in the CI sign-off run, 49.66 to 50.50% at five corners, the four
+       cycles of a run within 0.9 ps of each other; the layout fault
+       layout_missing_a37_via caught by lvs in the same run.
    * - 18
      - The transistor loop rang and settled through a slow mode that the
        model lacked: from 300 ps short the error overshot by 10% at tt and
@@ -258,8 +269,8 @@ bench that will cover it.
        error's trend over eight cycles is under 0.2 ps a cycle.
      - Rows loop_overshoot and held_drift at tt, ss_hot and ff_cold, and
        bandwidth with the new definition at the same corners (CI sign-off
-       run): overshoot 0.17%, 0.20% and 0.24%; held drift 0.048, 0.068
-       and 0.020 ps a cycle; bandwidth 7.61, 5.45 and 10.37 MHz. The held drift stayed open in the CI run of 462bd2a (0.227 ps
+       run): overshoot 0.20%, 0.19% and 0.11%; held drift 0.051, 0.066
+       and 0.029 ps a cycle; bandwidth 7.52, 5.46 and 10.40 MHz. The held drift stayed open in the CI run of 462bd2a (0.227 ps
        a cycle at ss_hot) until the line_bias amplifier that holds vfast
        was made fast enough to restore it within two cycles. Design notes:
        the pump settling run, its probe and the running line's lag.
@@ -275,8 +286,8 @@ bench that will cover it.
        step, 3.6 time constants at ss_hot.
      - Tests of the fit (an exponential with an offset within 2%, a
        factor of two, a record under three time constants, ringing and
-       garbled input fail). Loop bench, CI sign-off run: agreement 7.1%,
-       5.3% and 5.2% at tt, ss_hot and ff_cold.
+       garbled input fail). Loop bench, CI sign-off run: agreement 7.0%,
+       5.3% and 15.8% at tt, ss_hot and ff_cold.
    * - 20
      - The closed loop took over the specification's 30 minutes a corner
        (38.1 CPU minutes at ff_cold in the run of ab2c339), and the
@@ -288,9 +299,27 @@ bench that will cover it.
        is known. The loop bench's time-out is 30 minutes. With the slow
        part of the line gone, the step run records 26 cycles after the
        step and the block runs are shorter.
-     - Loop bench in the CI sign-off run: 16.6, 15.5 and 20.1 minutes from
-       start to end at tt, ss_hot and ff_cold, 25.2, 23.9 and 28.5 CPU
-       minutes; the whole CI 37.4 minutes and 209.6 CPU minutes (185.3 in
-       the run before it on 9112c3e; ci_time on the pending list).
-       The whole CI took 51.9 minutes and 300.6 CPU minutes, which misses
-       the 40 minutes and 180 CPU minutes; listed as ci_time.
+     - Loop bench in the CI sign-off run: 16.1, 14.9 and 20.6 minutes from
+       start to end at tt, ss_hot and ff_cold, 24.6, 23.2 and 31.1 CPU
+       minutes. The whole CI took 35.2 minutes and 182.1 CPU minutes with
+       the drawn combiner's configuration, against 40 minutes and 180 CPU
+       minutes (209.6 in the run of 6d5275f, 185.3 in that of 9112c3e);
+       ci_time stays on the pending list.
+   * - 21
+     - The combiner path carries the duty row's mismatch, and was about to
+       be drawn at devices near 0.42/0.15 µm.
+     - breaks duty_800; a layout drawn at those sizes must be redrawn
+     - Before drawing, the combiner's nand stacks at 1 µm and its
+       leading-edge devices at 2 to 6 µm, the TPL's pass gate at 1 and
+       5 µm with its driver at 2 and 6 µm, the detector's stack at 2 µm and
+       the clock buffer's first two stages at twice their widths, all at
+       L = 0.15 µm since the feedback and the pulse need the speed; the
+       clock buffer's last pmos trimmed to centre the mean. The keeper and
+       the feedback's first three inverters stay at minimum, off the
+       timed path.
+     - duty bench in the CI sign-off run on the extracted combiner, 10
+       samples at tt: 44.3 to 55.2%, 3σ about a mean of 49.8%, still
+       missed. Every sample lies within 47.8 to 51.8%; the worst cycle's
+       side of 50% changes from sample to sample with the line 30 ps
+       long, which sets σ (design notes). duty_800 stays pending with four
+       recorded attempts; combiner_duty at five corners as in finding 17.

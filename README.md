@@ -15,73 +15,108 @@ bias (beta multiplier) ─► cp_opamp (pump replica amplifier)
 
 ## Results
 
-Every figure below comes from the CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit 6d5275f with an empty HOME, `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads; "model" figures come from the model fed by block simulations on the schematic at the same corner. No layout is extracted yet. Rows not met are on signoff/pending with their reasons.
+Every figure below comes from the CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit 792969b with an empty HOME, which runs `signoff run signoff/edge_combiner.toml` and `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads, except that the edge combiner is its netlist extracted from the layout (Magic, capacitance only) in every bench that holds it: duty, combiner, loop and the model's block runs. "Schematic, extracted combiner" marks the rows whose benches hold it. "Model" figures come from the model fed by block simulations on those netlists at the same corner. Rows not met are on signoff/pending with their reasons.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| band_low | at most 4.55 ns | schematic | 3.22 ns | 4.21 ns | 2.44 ns | met |
-| band_high | at least 5.56 ns | schematic | 9.13 ns | 12.69 ns | 6.17 ns | met |
-| band_overlap | at least 1 ps | schematic | 1193 ps | 1370 ps | 904 ps | met |
-| bandwidth, small-signal at lock | 4 to 12 MHz | model | 7.61 MHz | 5.45 MHz | 10.37 MHz | met |
+| band_low | at most 4.55 ns | schematic | 3.22 ns | 4.21 ns | 2.43 ns | met |
+| band_high | at least 5.56 ns | schematic | 9.13 ns | 12.69 ns | 6.19 ns | met |
+| band_overlap | at least 1 ps | schematic | 1191 ps | 1366 ps | 927 ps | met |
+| bandwidth, small-signal at lock | 4 to 12 MHz | model | 7.52 MHz | 5.46 MHz | 10.40 MHz | met |
 | lock_time | at most 4 µs | model | 1.05 µs | 1.02 µs | 1.09 µs | met |
-| ratio_settle | at most 2 cycles | model | 1.62 | 1.65 | 1.59 | met |
-| random_jitter (estimate) | at most 10 ps | model | 3.37 ps | 3.22 ps | 3.85 ps | met |
-| lock_tt, lock | locked | schematic | 1 | 1 | 1 | met |
-| static_phase | at most 30 ps | schematic | 0.8 ps | 0.1 ps | 1.1 ps | met |
-| static_phase_mismatch, 10 samples, 3σ about the mean | at most 30 ps | schematic | −21.0 to 23.8 ps | −20.5 to 25.2 ps | −17.7 to 18.8 ps | met |
-| power | at most 8 mW | schematic | 6.34 mW | | | met |
-| model_agreement | at most 20% | model and schematic | 7.1% | 5.3% | 5.2% | met |
-| loop_overshoot, from 300 ps short | at most 5% | schematic | 0.17% | 0.20% | 0.24% | met |
-| held_drift, trend over the held cycles | at most 0.2 ps a cycle | schematic | 0.048 | 0.068 | 0.020 | met |
-| deterministic_jitter, stretch | at most 40 ps | schematic | 9.8 ps | 8.6 ps | 11.0 ps | printed, gates nothing |
+| ratio_settle | at most 2 cycles | model | 1.60 | 1.63 | 1.58 | met |
+| random_jitter (estimate) | at most 10 ps | model | 3.37 ps | 3.22 ps | 3.84 ps | met |
+| lock_tt, lock | locked | schematic, extracted combiner | 1 | 1 | 1 | met |
+| static_phase | at most 30 ps | schematic, extracted combiner | 0.8 ps | 0.2 ps | 1.3 ps | met |
+| static_phase_mismatch, 10 samples, 3σ about the mean | at most 30 ps | schematic | −21.2 to 23.8 ps | −20.6 to 25.0 ps | −18.1 to 18.9 ps | met |
+| power | at most 8 mW | schematic, extracted combiner | 6.89 mW | | | met |
+| model_agreement | at most 20% | model and schematic, extracted combiner | 7.0% | 5.3% | 15.8% | met |
+| loop_overshoot, from 300 ps short | at most 5% | schematic, extracted combiner | 0.20% | 0.19% | 0.11% | met |
+| held_drift, trend over the held cycles | at most 0.2 ps a cycle | schematic, extracted combiner | 0.051 | 0.066 | 0.029 | met |
+| deterministic_jitter, stretch | at most 40 ps | schematic, extracted combiner | 9.6 ps | 7.3 ps | 8.5 ps | printed, gates nothing |
 | logic_failures, logic_cases | 0, at least 7 | model around guisca_ctrl | 0, 14 | | | met |
 | flow rows, total_power_mw | | | | | | pending, flow not built |
 
-The duty rows and the project's own rows run at five corners:
+The duty rows and the project's own rows run at five corners (duty and combiner rows on the extracted combiner):
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| duty_800_corners, worst 800 MHz cycle, line 30 ps long, worse TPL state | 46% to 54% | 51.7% | 51.8% | 48.5% | 48.4% | 51.9% |
-| duty_800, the same over 10 mismatch samples at tt, 3σ about the mean | 46% to 54% | 43.5% to 57.5% (missed, pending) | | | | |
-| band8_sampler_margin, tap 8's high time left at t0 + 150 ps, worst band the search visits, 45% reference | at least 0 ns | 1.83 ns | 1.93 ns | 0.44 ns | 1.84 ns | 1.89 ns |
-| combiner_duty_tpl_states, worst 800 MHz cycle from both TPL states, taps 30 ps long | 46% to 54% | 51.3% | 51.3% | 51.3% | 48.6% | 51.5% |
-| tap_high_gap, largest gap between a tap's high time and t0's, every band at vfast | at most 250 ps | 57.4 ps | 91.7 ps | 29.6 ps | 58.6 ps | 81.2 ps |
+| duty_800_corners, worst 800 MHz cycle, line 30 ps long, worse TPL state | 46% to 54% | 48.4% | 48.7% | 51.4% | 48.2% | 51.5% |
+| duty_800, the same over 10 mismatch samples at tt, 3σ about the mean | 46% to 54% | 44.3% to 55.2% (missed, pending) | | | | |
+| band8_sampler_margin, tap 8's high time left at t0 + 150 ps, worst band the search visits, 45% reference | at least 0 ns | 1.83 ns | 1.93 ns | 0.44 ns | 1.84 ns | 1.88 ns |
+| combiner_duty_tpl_states, worst 800 MHz cycle from both TPL states, taps 30 ps long | 46% to 54% | 48.6% | 48.6% | 48.8% | 48.4% | 51.3% |
+| tap_high_gap, largest gap between a tap's high time and t0's, every band at vfast | at most 250 ps | 62.3 ps | 98.8 ps | 50.3 ps | 53.3 ps | 67.4 ps |
 
-The loop is first-order on transistors within a few percent: the start decay overshoots by 0.2% at the three corners, and the time constants of the model and the transistors agree within 7.1% (same run):
+Each of the 10 duty samples lies within 47.8% to 51.8%. With the line 30 ps long one cycle in four is 30 ps short in its high time in one TPL state and in its low time in the other (48.8% and 51.2% before any mismatch), and with the mean centred the worse state falls on either side of 50% from sample to sample, so 3σ about the mean cannot come inside 46% to 54% (design notes; the row stays pending).
+
+The loop is first-order on transistors: the start decay overshoots by 0.2% at most at the three corners, and the time constants of the model and the transistors agree within 7.0% at tt and ss_hot and 15.8% at ff_cold (same run):
 
 | Decay | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| from 300 ps short, model against transistors | 24.8 against 23.2 ns | 35.6 against 33.9 ns | 19.2 against 19.1 ns |
-| after the 50 ps period step, model against transistors | 21.8 against 22.9 ns | 33.7 against 35.5 ns | 16.0 against 16.9 ns |
-| small-signal bandwidth after the step, transistors | 6.95 MHz | 4.48 MHz | 9.43 MHz |
+| from 300 ps short, model against transistors | 24.9 against 23.3 ns | 35.6 against 34.0 ns | 19.5 against 19.1 ns |
+| after the 50 ps period step, model against transistors | 22.1 against 22.9 ns | 33.6 against 35.5 ns | 15.8 against 18.8 ns |
+| small-signal bandwidth after the step, transistors | 6.95 MHz | 4.49 MHz | 8.47 MHz |
 | first held cycle of the start run | 26 | 34 | 23 |
 
-The band search on transistors and the model bench's search keep the same band at each corner (10, 3 and 15). The line_bias amplifier that holds vfast restores it within two cycles, so the line follows vctrl through one lag of 3.5 ns at tt and 3.1 ns at ff_cold, and at ss_hot through 4.8 ns with 4.4% of the response at 47 ns, where it was 19.0% at 43 ns (same run; design notes). The duty row under mismatch is set mostly by the TPL, clock buffer and combiner paths.
+At ff_cold the transistors' step decay is 18.8 ns against 16.9 ns in the run of 6d5275f, while the model's stayed at 15.8 ns (16.0 before). In the five cycles before the step the transistors' error rises from −5.2 to 19.1 ps while the model's stays under 5 ps, and that start-up error is still decaying inside the fitted window; the change came with the larger detector stack on every tap and the drawn combiner, and its cause is not probed. The band search on transistors and the model bench's search keep the same band at each corner (10, 3 and 15). The line_bias amplifier that holds vfast restores it within two cycles, so the line follows vctrl through a lag of 3.05 ns at tt (2.6% of the response at 14.5 ns), 3.1 ns at ff_cold and 4.8 ns at ss_hot (4.3% at 46.6 ns, where it was 19.0% at 43 ns in the CI run of 462bd2a; same run otherwise; design notes).
 
 ![lock transient at tt](doc/lock_tt.png)
 
 The plot is the start run of the tt loop bench above (benches/plot_lock.py on its start_trace.txt; make loop-tt makes the same plot from a fresh run): t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl.
 
-Time of the same run on 8 cores: 37.4 minutes from start to end and 209.6 CPU-minutes (the user time of `.ci/run`), against the aim of 40 minutes and 180 CPU-minutes: the time is met, the CPU-minutes are missed (signoff/pending). The sign-off took 27.8 minutes for the rows and 9.5 for the faults. The run before it, on 9112c3e with three offset runs a sample and a longer running-line record, took 31.2 minutes and 185.3 CPU-minutes; the loop bench's own CPU figures rose by a tenth between the two runs on the same loop circuit, so the machine's load moves the CPU time by about that much. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
+Time of the same run on 8 cores: 35.2 minutes from start to end and 182.1 CPU-minutes (the user time of `.ci/run`), against the aim of 40 minutes and 180 CPU-minutes: the time is met, the CPU-minutes are missed by 2.1 (signoff/pending). The edge combiner's configuration took 16 seconds; guisca's sign-off took 25.6 minutes for the rows and 9.3 for the faults. The run before it, on 6d5275f with the schematic combiner, took 37.4 minutes and 209.6 CPU-minutes, and the one before that 185.3 on 9112c3e: the machine's load moves the CPU time by about a tenth between runs of the same benches. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
 
 | Bench | Runs | tt | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| loop, CPU, both closed-loop runs and the model beside them | 3 | 25.2 min | 23.9 min | 28.5 min | 77.6 min |
-| loop, start to end | | 16.6 min | 15.5 min | 20.1 min | |
-| model, CPU | 3 | 5.6 min | 5.3 min | 6.2 min | 17.2 min |
-| offset, wall, 10 samples a corner, two runs a sample | 30 | | | | 30.6 min, longest 1.5 min |
-| duty, wall, 10 samples at tt and five corners | 15 | | | | 29.2 min, longest 2.9 min |
-| line, wall, five corners | 5 | | | | 30.8 min, longest 8.2 min |
-| combiner, wall, five corners | 5 | | | | 6.5 min, longest 1.7 min |
+| loop, CPU, both closed-loop runs and the model beside them | 3 | 24.6 min | 23.2 min | 31.1 min | 78.9 min |
+| loop, start to end | | 16.1 min | 14.9 min | 20.6 min | |
+| model, CPU | 3 | 3.3 min | 3.0 min | 3.9 min | 10.1 min |
+| offset, wall, 10 samples a corner, two runs a sample | 30 | | | | 30.0 min, longest 1.9 min |
+| duty, wall, 10 samples at tt and five corners | 15 | | | | 19.6 min, longest 2.2 min |
+| line, wall, five corners | 5 | | | | 21.4 min, longest 5.4 min |
+| combiner, wall, five corners | 5 | | | | 6.0 min, longest 1.3 min |
+| combiner of edge_combiner.toml, wall, five corners, extracted | 5 | | | | 0.2 min, longest 3 s |
 | logic, no corner | 1 | | | | under 1 min |
 
 The planted faults, each a patch applied to a copy, were all caught in the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
+| layout_missing_a37_via (edge_combiner.toml) | the via1 from the a37 inverter's output onto its wire to the second level left out of the layout script | lvs, 47 nets in the layout against 46 |
 | logic_ignores_long | the band search reads late and ignores long | logic_failures, 2 failures |
-| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 16.40 MHz at ff_cold |
+| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 16.57 MHz at ff_cold |
 | t8_buffer_on_dummy | the t8 tap buffer on the output dummy stage, so t0 to t8 spans nine stages | band_low, 4.70 ns at ss_hot |
+
+## Edge combiner layout
+
+The edge combiner with its TPL is the one drawn block. layout/edge_combiner.tcl places the kit's own device generators in Magic and wires them by hand; `make layout` writes build/layout/edge_combiner.gds. The AND tree is one row, vss at the bottom, nmos, three metal2 tracks, pmos and vdd. The (1,5) and (4,8) gates mirror the (3,7) and (2,6) gates about the block's centre line, each second-level gate sits halfway between its two inputs, and the last gate sits on the centre line, so the four pairs see the same wiring. The TPL is a second row above it, with its n and p rows mirrored about the latch's own tracks. In the CI run's extracted netlist the wiring capacitance of p1 to p8 is 2.78 to 2.89 fF, a15, a26, a37 and a48 lie within 0.08 fF of each other, and a1537 and a2648 within 0.02 fF.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | metal1 rails of the tree row |
+| p1 … p8 | in | active-low detector pulses, metal3 at the bottom edge, each pair either side of its gate |
+| out | out | TPL output to the clock buffer, metal3 at the top edge |
+
+Figures of the CI run of 792969b (`signoff run signoff/edge_combiner.toml`, extracted layout, capacitance only):
+
+| Figure | Value |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 72 devices and 11 ports match |
+| area | 1678.3 µm² |
+| wiring capacitance | 207.6 fF |
+
+| Row or figure, 800 MHz from eight evenly spaced 200 ps pulses through 2 kΩ, into the clock buffer | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| combiner_duty, worst cycle at the TPL output, worse TPL state | 49% to 51% | 50.10% | 50.48% | 50.05% | 49.66% | 50.50% |
+| duty at the clock buffer's output, last run (printed) | | 49.84% | 50.01% | 50.01% | 49.68% | 50.06% |
+| combiner power (printed) | | 0.87 mW | 0.81 mW | 0.95 mW | 0.86 mW | 0.88 mW |
+
+The 200 ps pulses lie within the detector's own, 188 ps at ff_cold to 327 ps at ss_hot (guisca's combiner bench, same run). The four cycles of one run differ by at most 0.07%, 0.9 ps, so the pairs' paths match; the offset that all four share is the TPL's rise against its fall. The clock buffer in that bench is the schematic, listed by signoff as kit devices in no layout.
+
+![edge combiner layout](doc/edge_combiner_layout.png)
+
+The plot is build/layout/edge_combiner.gds drawn by layout/plot_layout.py (`make layout-plot`).
 
 ## Operation
 
@@ -100,7 +135,7 @@ The line current is a floor I0 plus (vctrl − Vgs)/R from a converter degenerat
 
 ## Sign-off
 
-`signoff` is a tool that this project needs and does not contain; it is installed on the build machine (`signoff help`). It runs the benches of signoff/guisca.toml at the corners that the specification's limits name and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. Until every row is met a run can at best end in SIGNOFF OPEN, which means that all that failed is on signoff/pending.
+`signoff` is a tool that this project needs and does not contain; it is installed on the build machine (`signoff help`). It runs the benches of signoff/guisca.toml at the corners that the specification's limits name and holds each figure to its limit, and for signoff/edge_combiner.toml it also runs DRC, LVS and extraction of the drawn block. Only a last line of SIGNOFF PASS is signed off. Until every row is met a run can at best end in SIGNOFF OPEN, which means that all that failed is on signoff/pending.
 
 | Command | What it does |
 |---|---|
