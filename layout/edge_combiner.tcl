@@ -125,6 +125,20 @@ proc rails {row} {
     rect nwell [expr {$xmin - 0.2}] [expr {[dict get $row yp] - 0.6}] [expr {$xmax + 0.2}] [expr {$yd + 0.46}]
 }
 
+# nand2 inputs, a on the outer stack gates and b on the inner, each with its pmos
+proc inputs {row xa xb xc xd} {
+    set ta [dict get $row ta]
+    set tb [dict get $row tb]
+    set top [expr {[dict get $row yp] - 0.25}]
+    ngate $xb $row $tb
+    ngate $xd $row $ta
+    ngate $xa $row $top
+    ngate $xc $row $top
+    foreach {vx vy} [list $xa $ta $xd $ta $xb $tb $xc $tb] { via1 $vx $vy }
+    m2h $ta $xa $xd
+    m2h $tb $xb $xc
+}
+
 # first level nand2 with two swapped stacks and its inverter
 # the nand mirrors about x, and the inverter sits on the dir side with its output column at 3.065
 proc gate {prefix x dir wn wp win wip} {
@@ -170,16 +184,9 @@ proc gate {prefix x dir wn wp win wip} {
 
     # inputs and the nand output
     set tn [dict get $row tn]
-    set ta [dict get $row ta]
-    set tb [dict get $row tb]
-    ngate $xb $row $tb
-    ngate $xd $row $ta
-    ngate $xa $row [expr {[dict get $row yp] - 0.25}]
-    ngate $xc $row [expr {[dict get $row yp] - 0.25}]
+    inputs $row $xa $xb $xc $xd
     ngate $xi $row [expr {[dict get $row yp] - 0.25}]
-    foreach {vx vy} [list $xa $ta $xd $ta $xb $tb $xc $tb $xn $tn $xi $tn] { via1 $vx $vy }
-    m2h $ta $xa $xd
-    m2h $tb $xb $xc
+    foreach {vx vy} [list $xn $tn $xi $tn] { via1 $vx $vy }
     m2h $tn $xn $xi
 }
 
@@ -227,15 +234,9 @@ proc centred {prefix x dir wn wp win wip swap} {
 
     # inputs and the nand output
     set tn [dict get $row tn]
-    set ta [dict get $row ta]
-    set tb [dict get $row tb]
-    set top [expr {[dict get $row yp] - 0.25}]
-    ngate $xb $row $tb
-    ngate $xd $row $ta
-    foreach column [list $xa $xi $xc] { ngate $column $row $top }
-    foreach {vx vy} [list $xa $ta $xd $ta $xb $tb $xc $tb $xl $tn $xi $tn $xr $tn] { via1 $vx $vy }
-    m2h $ta $xa $xd
-    m2h $tb $xb $xc
+    inputs $row $xa $xb $xc $xd
+    ngate $xi $row [expr {[dict get $row yp] - 0.25}]
+    foreach {vx vy} [list $xl $tn $xi $tn $xr $tn] { via1 $vx $vy }
     m2h $tn $xl $xr
 
     # inverter output
