@@ -241,6 +241,8 @@ let duty0 = 0
 let duty1 = 0
 let valid = 1
 let duty_pct = 0
+let duty_low_pct = 0
+let duty_high_pct = 0
 
 op
 let vdd_v = v(vdd)

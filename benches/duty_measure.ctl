@@ -67,6 +67,10 @@ let cycle[3] = r5 - r4
 if r1 <= start or vecmin(high) <= 0 or vecmin(cycle - high) <= 0
   let valid = 0
 end
+* a lost or extra toggle makes a cycle half or twice a quarter period
+if vecmin(cycle) < 0.125*period or vecmax(cycle) > 0.375*period
+  let valid = 0
+end
 if valid = 1
   let duty = 100*high/cycle
 else
@@ -91,6 +95,21 @@ if state = 0
 else
   let long1_ps = long_ps
   let duty1 = worst
+end
+
+* lowest and highest cycle of either state, judged apart under mismatch
+let lowest = vecmin(duty)
+let highest = vecmax(duty)
+if state = 0
+  let duty_low_pct = lowest
+  let duty_high_pct = highest
+else
+  if lowest < duty_low_pct
+    let duty_low_pct = lowest
+  end
+  if highest > duty_high_pct
+    let duty_high_pct = highest
+  end
 end
 
 * per-state detail
@@ -122,6 +141,8 @@ if state = 1
   echo "duty_state1_pct = $&duty1"
   if done = 1 and valid = 1 and abs(long0_ps - 30) < 1e12*accept and abs(long1_ps - 30) < 1e12*accept
     echo "duty_pct = $&duty_pct"
+    echo "duty_low_pct = $&duty_low_pct"
+    echo "duty_high_pct = $&duty_high_pct"
   else
     echo "no duty cycle: the line was not within a few ps of 30 ps long, or an edge was missing"
   end

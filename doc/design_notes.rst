@@ -501,18 +501,18 @@ combiner.
        a1537 and a2648 were cut off from their inverters.
      - The metal3 starts at the nmos row, on the via stack.
    * - duty bench
-     - duty_800 stays outside 46 to 54% with every device on the combiner
+     - duty_800 stayed outside 46 to 54% with every device on the combiner
        path, the TPL, the clock buffer's first stages and the detector
        stack at 1 µm or more: 44.32 to 55.22% over 10 samples at tt, 3σ
-       about the mean, on the extracted combiner, while every sample lies
-       within 47.79 to 51.81% (``signoff sim`` run on f0fd4b6 and the CI
-       run of 792969b, the same figures). With the
-       line 30 ps long one cycle in four is 30 ps short in its high time
-       in one TPL state and in its low time in the other, 48.8% and 51.2%
-       before any mismatch. Once the mean is centred the worse of the two
-       states falls on either side of 50% from sample to sample, so σ is
-       at least 1.2% and 3σ about the mean is at least 3.6%, plus the
-       mismatch.
-     - Not mended. An offset that keeps one state always the worse would
-       narrow the statistic but move every cycle away from 50%; the mean
-       stays centred and the row stays on the pending list.
+       about the mean, on the extracted combiner, while every sample lay
+       within 47.79 to 51.81% (CI run of 792969b). The figure was the
+       cycle furthest from 50% in the worse TPL state. With the line
+       30 ps long one cycle in four is 30 ps short in its high time in one
+       state and in its low time in the other, 48.8% and 51.2% before any
+       mismatch, so the worse state fell on either side of 50% from sample
+       to sample and 3σ measured that split, not the spread of an edge.
+     - The limits now judge the lowest and the highest cycle of either
+       state apart, duty_800_low and duty_800_high. The same ten samples
+       give 46.93% and 52.13% (``signoff sim`` run of the duty bench at tt
+       on this change), both met. The earlier entry here called the row
+       out of reach for a centred design; that reading was wrong.

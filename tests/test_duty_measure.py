@@ -34,6 +34,8 @@ let duty0 = 0
 let duty1 = 0
 let valid = 1
 let duty_pct = 0
+let duty_low_pct = 0
+let duty_high_pct = 0
 """
 
 
@@ -143,27 +145,84 @@ class WorstCycle(unittest.TestCase):
         self.assertAlmostEqual(figure(log, "duty_pct"), 47.5, delta=0.01)
 
 
+class LowestAndHighest(unittest.TestCase):
+    def test_stretched_high_time_lowest_in_state_1_highest_in_state_0(self):
+        # state 1 holds the short interval high, state 0 holds it low
+        log = run(tap_edges(30), toggle_clock(30, 4, False), toggle_clock(30, 4, True))
+        self.assertAlmostEqual(figure(log, "duty_low_pct"), 100 * 602.75 / 1227.5, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_high_pct"), 100 * 632.75 / 1227.5, delta=0.01)
+
+    def test_shortened_high_time(self):
+        log = run(tap_edges(30), toggle_clock(30, -4, False), toggle_clock(30, -4, True))
+        self.assertAlmostEqual(figure(log, "duty_low_pct"), 100 * 594.75 / 1227.5, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_high_pct"), 100 * 624.75 / 1227.5, delta=0.01)
+
+    def test_unequal_cycles_low_first(self):
+        log = run(tap_edges(30), cycle_clock([47.5, 51, 50, 52.5]), cycle_clock([50, 50, 50, 50]))
+        self.assertAlmostEqual(figure(log, "duty_low_pct"), 47.5, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_high_pct"), 52.5, delta=0.01)
+
+    def test_unequal_cycles_high_first(self):
+        log = run(tap_edges(30), cycle_clock([52.5, 50, 51, 47.5]), cycle_clock([50, 50, 50, 50]))
+        self.assertAlmostEqual(figure(log, "duty_low_pct"), 47.5, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_high_pct"), 52.5, delta=0.01)
+
+    def test_state_0_lowest_state_1_highest(self):
+        log = run(tap_edges(30), cycle_clock([50, 48, 50.5, 50]), cycle_clock([49, 50, 50, 53]))
+        self.assertAlmostEqual(figure(log, "duty_low_pct"), 48, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_high_pct"), 53, delta=0.01)
+
+    def test_state_1_lowest_state_0_highest(self):
+        log = run(tap_edges(30), cycle_clock([49, 50, 50, 53]), cycle_clock([50, 48, 50.5, 50]))
+        self.assertAlmostEqual(figure(log, "duty_low_pct"), 48, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_high_pct"), 53, delta=0.01)
+
+    def test_worse_state_is_not_the_lowest(self):
+        # state 0 is furthest from 50% by its high cycle, the lowest cycle is state 1's
+        log = run(tap_edges(30), cycle_clock([53.5, 50, 50, 50]), cycle_clock([50, 48.5, 50, 50]))
+        self.assertAlmostEqual(figure(log, "duty_pct"), 53.5, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_low_pct"), 48.5, delta=0.01)
+        self.assertAlmostEqual(figure(log, "duty_high_pct"), 53.5, delta=0.01)
+
+    def test_garbled_output_fails(self):
+        # one falling edge of the window lost, so a high time spans two cycles
+        rises, falls = cycle_clock([50, 50, 50, 50])
+        falls = falls[:4] + falls[5:]
+        log = run(tap_edges(30), cycle_clock([50, 50, 50, 50]), (rises, falls))
+        self.assertIsNone(figure(log, "duty_low_pct"))
+        self.assertIsNone(figure(log, "duty_high_pct"))
+        self.assertIn("no duty cycle", log)
+
+
 class Refused(unittest.TestCase):
     def test_output_stuck(self):
         log = run(tap_edges(30), cycle_clock([50, 50, 50, 50]), ([], []))
         self.assertIsNone(figure(log, "duty_pct"))
+        self.assertIsNone(figure(log, "duty_low_pct"))
+        self.assertIsNone(figure(log, "duty_high_pct"))
         self.assertIn("no duty cycle", log)
 
     def test_run_ends_inside_the_window(self):
         # the fifth rising edge of the window falls after the stop, the taps do not
         log = run(tap_edges(30), cycle_clock([50, 50, 50, 50]), cycle_clock([50, 50, 50, 50]), stop=WINDOW + 4.5e-9)
         self.assertIsNone(figure(log, "duty_pct"))
+        self.assertIsNone(figure(log, "duty_low_pct"))
+        self.assertIsNone(figure(log, "duty_high_pct"))
         self.assertIn("no duty cycle", log)
 
     def test_missing_tap_edge(self):
         log = run(tap_edges(30, missing=8), cycle_clock([50, 50, 50, 50]), cycle_clock([50, 50, 50, 50]))
         self.assertIsNone(figure(log, "duty_pct"))
+        self.assertIsNone(figure(log, "duty_low_pct"))
+        self.assertIsNone(figure(log, "duty_high_pct"))
         self.assertIn("no duty cycle", log)
 
     def test_line_not_30_ps_long(self):
         log = run(tap_edges(40), toggle_clock(40, 0, False), toggle_clock(40, 0, True))
         self.assertAlmostEqual(figure(log, "line_long_state0_ps"), 40, delta=0.05)
         self.assertIsNone(figure(log, "duty_pct"))
+        self.assertIsNone(figure(log, "duty_low_pct"))
+        self.assertIsNone(figure(log, "duty_high_pct"))
         self.assertIn("no duty cycle", log)
 
 
