@@ -112,23 +112,47 @@ def mean_power(time, current, vdd, start, stop):
     return vdd * charge / (stop - start)
 
 
+def launch_errors(t0_edges, t8_edges, last):
+    """Error of each t0 edge from 1 to last against the t8 edge launched one period earlier.
+
+    Edges count from the first of each record, so t8 edge k is the one that t0 edge k
+    launched and t0 edge k + 1 is its comparison. A line locked at two periods then reads
+    a period out instead of the next edge's small error.
+    """
+    t0_edges = np.asarray(t0_edges, dtype=float)
+    t8_edges = np.asarray(t8_edges, dtype=float)
+    if last < 1 or last >= len(t0_edges):
+        raise MeasureError(f"t0 edge {last} is not in a record of {len(t0_edges)}")
+    if len(t8_edges) < last:
+        raise MeasureError(f"{len(t8_edges)} tap 8 edges for the {last} t0 edges that launch them")
+    launched = t8_edges[:last]
+    if np.any(launched <= t0_edges[:last]):
+        raise MeasureError("a tap 8 edge comes before the t0 edge that launches it")
+
+    # a lost or extra edge would shift every later pair by one
+    period = float(np.median(np.diff(t0_edges[:last + 1])))
+    for name, edges in (("t0", t0_edges[:last + 1]), ("tap 8", launched)):
+        gaps = np.diff(edges)
+        if len(gaps) and (np.any(gaps < 0.5 * period) or np.any(gaps > 1.5 * period)):
+            raise MeasureError(f"a {name} edge is missing or extra: gaps of {gaps.min():.4g} to {gaps.max():.4g} s")
+    return launched - t0_edges[1:last + 1]
+
+
 def lock_figures(t0_edges, t8_edges, out_edges, time, current, vdd, start, cycles, window):
     """Figures over the held cycles that start at the first t0 edge after start.
 
-    locked is 1 only when the t8 edge nearest each held t0 edge lies within
-    window of it; static phase is the magnitude of the mean error; dj_pp is the
+    locked is 1 only when each held t0 edge lies within window of the tap 8 edge launched
+    one period before it; static phase is the magnitude of the mean error; dj_pp is the
     spread of the output periods over the same span.
     """
     t0_edges = np.asarray(t0_edges, dtype=float)
-    first = np.searchsorted(t0_edges, start)
+    first = int(np.searchsorted(t0_edges, start))
     if first + cycles >= len(t0_edges):
         raise MeasureError(f"fewer than {cycles} reference cycles after {start:g} s")
-    held_edges = t0_edges[first: first + cycles]
-    span_start, span_stop = held_edges[0], t0_edges[first + cycles]
-
-    kept, errors = phase_errors(t8_edges, held_edges)
-    if len(kept) < cycles:
-        raise MeasureError(f"tap 8 edges around only {len(kept)} of {cycles} held reference edges")
+    if first == 0:
+        raise MeasureError("the first held t0 edge is the record's first, which no tap 8 edge precedes")
+    span_start, span_stop = t0_edges[first], t0_edges[first + cycles]
+    errors = launch_errors(t0_edges, t8_edges, first + cycles - 1)[first - 1:]
 
     out_edges = np.asarray(out_edges, dtype=float)
     held_out = out_edges[(out_edges >= span_start) & (out_edges <= span_stop)]

@@ -8,7 +8,10 @@ simulation was run for that reading, and each finding was checked here
 against the blocks as built, where they exist. A reading of the changed
 plan gave findings 14 to 17. A third reading, of the loop, logic and model as
 built, with the CI script run on a clean clone of 24b2f03 and every
-transistor netlist and lock trace read, gave findings 18 to 21.
+transistor netlist and lock trace read, gave findings 18 to 21. A fourth
+reading, with the CI script run on a clean clone of 6062a05, block benches
+run in a scratch copy and the loop bench run at the crossings ss_cold and
+ff_hot_low, gave findings 22 to 26.
 
 A finding is covered once the named run exists and has been run at the
 corners given, on the schematic with the edge combiner extracted from its
@@ -323,3 +326,74 @@ the blocks were built.
        side of 50% changes from sample to sample with the line 30 ps
        long, which sets σ (design notes). duty_800 stays pending with four
        recorded attempts; combiner_duty at five corners as in finding 17.
+   * - 22
+     - duty_800 judged, for each sample, the cycle furthest from 50% in the
+       worse TPL state. With the line 30 ps long one state shortens a high
+       time and the other a low time, so that figure falls on either side
+       of 50% from sample to sample and its 3σ measured the split: 44.32%
+       to 55.22% in the CI run of 6062a05, while every sample lay within
+       47.79% to 51.81%. The pending list called the row out of reach for
+       a centred design.
+     - a met row held open as out of reach
+     - The limits judge the lowest and the highest of the four 800 MHz
+       cycles in either state apart, as duty_800_low (mean less 3σ at
+       least 46%) and duty_800_high (mean plus 3σ at most 54%). The duty
+       bench prints duty_low_pct and duty_high_pct, and refuses a record
+       whose output cycle is under half or over one and a half times a
+       quarter period.
+     - Duty bench, 10 samples at tt on the extracted combiner
+       (``signoff sim`` run of this change): duty_800_low 46.93%,
+       duty_800_high 52.13%. Tests of the two figures: unequal cycles in
+       both orders, either state holding the extreme, a lost output edge
+       refused.
+   * - 23
+     - The step run does not start at lock. The lock preset is read at a
+       25 ps time step while the loop runs at 12.5 ps, the pump's trim and
+       dummy, line_bias and the band plates start from their DC point, and
+       START_DRIFT lets vctrl move 5 mV. At ff_cold the error rises from
+       −5.2 to 19.1 ps in the five cycles before the step, and
+       agreement_pct there is 15.8% against 20.
+     - model_agreement judged partly on the bench's own start-up
+     - The step only once the transistor loop has settled, with the
+       error's trend over the cycles before it under 0.2 ps a cycle, the
+       preset at the loop's time step, and the model stepped from its own
+       lock.
+     - Not yet covered. It is the next change, "Keep the pump's dummy and
+       its match over the whole control window, judge static phase where
+       the loop locks, and take the period step at lock".
+   * - 24
+     - At ff_hot_low the search keeps band 15 and the loop locks at
+       0.604 V, 64 mV under vfast. The dummy buffer's mirror leaves about
+       0.18 V across p12 there, and the dummy's offset is 8.5 mV at
+       0.60 V and 82 mV at 0.35 V. The closed loop on transistors gives
+       10.97 ps of static phase, and the offset bench, which looks only
+       at vfast, reads −4.8 ps at vfast and −13.3 ps at 0.60 V. With
+       ff_cold's mismatch spread the crossing reaches about −32 ps.
+     - breaks static_phase_mismatch at a crossing inside the
+       specification's conditions
+     - The dummy buffer keeps its headroom and an offset within 1 mV from
+       vlo to vhi at every corner and crossing, and the offset bench
+       searches zero net charge at the vctrl where the loop locks.
+     - Not yet covered. Same next change as finding 23.
+   * - 25
+     - At ss_cold the pump's up and down currents match within 0.002% up
+       to 0.82 V, then part (12.6% at 0.85 V, inside the window up to
+       0.88 V). After a 10 mV step at the lock point (0.774 V) the net
+       charge falls from 0.26 to −0.09 fC over 24 cycles without
+       settling, so the loop bench fails there in the model's pump fit.
+     - the match from vlo to vhi is not met; a slow mode at a crossing
+     - p2 kept saturated under the vctrl-gated cascode up to vhi, and the
+       trim settled within a few cycles over the window.
+     - Not yet covered. Same next change as finding 23.
+   * - 26
+     - measure.lock_figures paired each held t0 edge with the nearest t8
+       edge, so a line locked at two periods read locked = 1.
+     - the lock rows cannot tell a false lock
+     - Each t8 edge is paired with the t0 edge one period after the t0
+       edge that launched it, counting edges from the first of the
+       record. A record with a lost or extra t0 or t8 edge, or a t8 edge
+       ahead of its launch, fails.
+     - Tests of measure.lock_figures: a record locked at one period reads
+       1, one locked at two periods with every t8 edge 12 ps after the
+       nearest t0 reads 0, a missing t8 edge fails. Loop bench at tt
+       (``signoff sim`` run of this change): locked 1.

@@ -79,7 +79,8 @@ class LockFigures(unittest.TestCase):
     def build(self, errors, out_periods):
         cycles = len(errors)
         reference = np.arange(cycles + 3) * PERIOD
-        feedback = reference + np.concatenate(([0.0], errors, [0.0, 0.0]))
+        # t8 edge k is launched by t0 edge k and compared with t0 edge k + 1
+        feedback = reference[:-1] + PERIOD + np.concatenate((errors, [0.0, 0.0]))
         out = np.concatenate(([0.0], np.cumsum(out_periods)))
         time = np.linspace(0, reference[-1], 2001)
         current = np.full_like(time, -2e-3)
@@ -111,6 +112,57 @@ class LockFigures(unittest.TestCase):
         falling = [1.30e-9] * 30 + [1.20e-9] * 30 + [1.25e-9] * 60
         self.assertAlmostEqual(self.build([0.0] * 20, rising)["dj_pp_ps"], 100.0, delta=0.01)
         self.assertAlmostEqual(self.build([0.0] * 20, falling)["dj_pp_ps"], 100.0, delta=0.01)
+
+    def test_lock_at_one_period_reads_locked(self):
+        # t8 edge k launched by t0 edge k, 12 ps after t0 edge k + 1
+        reference = np.arange(30) * PERIOD
+        feedback = reference[:29] + PERIOD + 12e-12
+        figures = self.figures(reference, feedback)
+        self.assertEqual(figures["locked"], 1)
+        self.assertAlmostEqual(figures["static_phase_ps"], 12.0, delta=0.01)
+
+    def test_lock_at_two_periods_reads_unlocked(self):
+        # each t8 edge lies 12 ps after the nearest t0 edge, but two periods after its own launch
+        reference = np.arange(30) * PERIOD
+        feedback = reference[:28] + 2 * PERIOD + 12e-12
+        nearest = measure.phase_errors(feedback, reference[5:25])[1]
+        self.assertTrue(np.all(np.abs(nearest - 12e-12) < 1e-15))
+        figures = self.figures(reference, feedback)
+        self.assertEqual(figures["locked"], 0)
+        self.assertAlmostEqual(figures["static_phase_ps"], 5012.0, delta=0.01)
+
+    def test_pairs_by_count_not_by_time_in_either_sign(self):
+        reference = np.arange(30) * PERIOD
+        early = self.figures(reference, reference[:29] + PERIOD - 40e-12)
+        late = self.figures(reference, reference[:29] + PERIOD + 40e-12)
+        self.assertEqual((early["locked"], late["locked"]), (1, 1))
+        self.assertAlmostEqual(early["worst_phase_ps"], 40.0, delta=0.01)
+        self.assertAlmostEqual(late["static_phase_ps"], 40.0, delta=0.01)
+
+    def test_missing_tap_8_edge_fails(self):
+        reference = np.arange(30) * PERIOD
+        feedback = np.delete(reference[:29] + PERIOD + 12e-12, 10)
+        with self.assertRaises(measure.MeasureError):
+            self.figures(reference, feedback)
+
+    def test_tap_8_edge_before_its_launch_fails(self):
+        reference = np.arange(1, 31) * PERIOD
+        feedback = np.concatenate(([0.2 * PERIOD], reference[:28] + PERIOD))
+        with self.assertRaises(measure.MeasureError):
+            self.figures(reference, feedback)
+
+    def test_held_cycles_from_the_first_edge_fail(self):
+        reference = np.arange(30) * PERIOD
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_figures(reference, reference[:29] + PERIOD, np.arange(200) * 1.25e-9,
+                                 np.linspace(0, reference[-1], 101), np.full(101, -1e-3), 1.8,
+                                 start=-PERIOD, cycles=20, window=50e-12)
+
+    def figures(self, reference, feedback):
+        time = np.linspace(0, reference[-1], 2001)
+        out = np.arange(0, reference[-1], 1.25e-9)
+        return measure.lock_figures(reference, feedback, out, time, np.full_like(time, -1e-3), 1.8,
+                                    start=4.5 * PERIOD, cycles=20, window=50e-12)
 
     def test_too_few_cycles_fails(self):
         with self.assertRaises(measure.MeasureError):

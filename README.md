@@ -162,8 +162,8 @@ While the transistors run, the bench measures the model's parameters at the same
 
 | Figure | Definition |
 |---|---|
-| locked | 1 when the t8 edge nearest each t0 edge of the 20 held cycles is within 50 ps of it |
-| static_phase_ps | magnitude of the mean of t8 minus t0 over the held cycles |
+| locked | 1 when each t0 edge of the 20 held cycles is within 50 ps of the t8 edge launched one period before it; edges are counted from the first of the record, so a line locked at two periods reads 0, and a lost or extra edge fails the bench |
+| static_phase_ps | magnitude of the mean of those errors over the held cycles |
 | power_mw | mean power from the IP's own supply over the held cycles |
 | dj_pp_ps | spread of clk_out's periods over the held cycles |
 | held_start_cycle | first cycle of the start run whose eight preceding errors trend by less than 0.2 ps a cycle with 20 cycles left; −1 when none is, and the last 20 cycles are then taken as held |
