@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/guisca.toml
 LOOP_TT = build/signoff/guisca.sim.loop/spec/loop/tt
 
-.PHONY: tools test lint synth reset-test loop-tt crossings signoff layout layout-plot
+.PHONY: tools test lint synth flow reset-test loop-tt crossings signoff layout layout-plot
 
 tools:
 	command -v ngspice
@@ -13,6 +13,8 @@ tools:
 	command -v yosys
 	command -v magic
 	command -v netgen
+	command -v openroad
+	test -f $(FLOW_HOME)/Makefile
 	$(PYTHON) -c "import ctypes.util, sys; sys.exit(ctypes.util.find_library('ngspice') is None)"
 	$(PYTHON) -c "import numpy"
 
@@ -27,6 +29,9 @@ synth:
 	mkdir -p build/synth
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/guisca_ctrl.log -p 'read_slang rtl/guisca_ctrl.sv; synth -top guisca_ctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$_DLATCHSR*; tee -o build/synth/guisca_ctrl.stat stat'
 	cat build/synth/guisca_ctrl.stat
+
+flow:
+	$(PYTHON) flow/flow.py
 
 reset-test:
 	tb/run_reset.sh
