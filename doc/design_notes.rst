@@ -513,6 +513,5 @@ combiner.
        to sample and 3σ measured that split, not the spread of an edge.
      - The limits now judge the lowest and the highest cycle of either
        state apart, duty_800_low and duty_800_high. The same ten samples
-       give 46.93% and 52.13% (``signoff sim`` run of the duty bench at tt
-       on this change), both met. The earlier entry here called the row
+       give 46.93% and 52.13% (CI run of 90efd1d), both met. The earlier entry here called the row
        out of reach for a centred design; that reading was wrong.

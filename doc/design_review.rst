@@ -306,8 +306,11 @@ the blocks were built.
        start to end at tt, ss_hot and ff_cold, 24.6, 23.2 and 31.1 CPU
        minutes. The whole CI took 35.2 minutes and 182.1 CPU minutes with
        the drawn combiner's configuration, against 40 minutes and 180 CPU
-       minutes (209.6 in the run of 6d5275f, 185.3 in that of 9112c3e);
-       ci_time stays on the pending list.
+       minutes (209.6 in the run of 6d5275f, 185.3 in that of 9112c3e).
+       The CI run of 90efd1d, which adds the logic flow, took 29.8 minutes
+       and 170.1 CPU minutes with the same transistor benches and
+       figures, so ci_time left the pending list; the margin is within
+       the tenth by which the machine's load moves a run.
    * - 21
      - The combiner path carries the duty row's mismatch, and was about to
        be drawn at devices near 0.42/0.15 µm.
@@ -341,9 +344,8 @@ the blocks were built.
        bench prints duty_low_pct and duty_high_pct, and refuses a record
        whose output cycle is under half or over one and a half times a
        quarter period.
-     - Duty bench, 10 samples at tt on the extracted combiner
-       (``signoff sim`` run of this change): duty_800_low 46.93%,
-       duty_800_high 52.13%. Tests of the two figures: unequal cycles in
+     - Duty bench, 10 samples at tt on the extracted combiner (CI run
+       of 90efd1d): duty_800_low 46.93%, duty_800_high 52.13%. Tests of the two figures: unequal cycles in
        both orders, either state holding the extreme, a lost output edge
        refused.
    * - 23
@@ -395,5 +397,6 @@ the blocks were built.
        ahead of its launch, fails.
      - Tests of measure.lock_figures: a record locked at one period reads
        1, one locked at two periods with every t8 edge 12 ps after the
-       nearest t0 reads 0, a missing t8 edge fails. Loop bench at tt
-       (``signoff sim`` run of this change): locked 1.
+       nearest t0 reads 0, a missing t8 edge fails. Loop bench in the CI
+       run of 90efd1d: locked 1 at tt, ss_hot and ff_cold, static phase
+       0.76, 0.21 and 1.32 ps as before.

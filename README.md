@@ -15,7 +15,7 @@ bias (beta multiplier) ─► cp_opamp (pump replica amplifier)
 
 ## Results
 
-Every figure below comes from the CI sign-off run of 2026-12-21 (`.ci/run` on a clean clone of commit 792969b with an empty HOME, which runs `signoff run signoff/edge_combiner.toml` and `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads, except that the edge combiner is its netlist extracted from the layout (Magic, capacitance only) in every bench that holds it: duty, combiner, loop and the model's block runs. "Schematic, extracted combiner" marks the rows whose benches hold it. "Model" figures come from the model fed by block simulations on those netlists at the same corner. Rows not met are on signoff/pending with their reasons.
+Every figure below comes from the CI sign-off run of 2026-12-22 (`.ci/run` on a clean clone of commit 90efd1d with an empty HOME, which runs `signoff run signoff/edge_combiner.toml` and `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads, except that the edge combiner is its netlist extracted from the layout (Magic, capacitance only) in every bench that holds it: duty, combiner, loop and the model's block runs. "Schematic, extracted combiner" marks the rows whose benches hold it. "Model" figures come from the model fed by block simulations on those netlists at the same corner, and "flow" figures from the stock OpenROAD flow's routed guisca_ctrl. Both configurations ended in SIGNOFF PASS in that run. The items still on signoff/pending are the project's own: the crossings' pump cases and the line's input dummy stage.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -35,19 +35,24 @@ Every figure below comes from the CI sign-off run of 2026-12-21 (`.ci/run` on a 
 | held_drift, trend over the held cycles | at most 0.2 ps a cycle | schematic, extracted combiner | 0.051 | 0.066 | 0.029 | met |
 | deterministic_jitter, stretch | at most 40 ps | schematic, extracted combiner | 9.6 ps | 7.3 ps | 8.5 ps | printed, gates nothing |
 | logic_failures, logic_cases | 0, at least 7 | model around guisca_ctrl | 0, 14 | | | met |
-| flow rows, total_power_mw | | | | | | pending, flow not built |
+| route_violations | 0 | flow | 0 | | | met |
+| setup_slack_slow, setup_slack_fast, 5% derate | at least 0 ns | flow | 0.203 ns at slow, 1.235 ns at fast | | | met |
+| hold_slack_slow, hold_slack_fast, 5% derate | at least 0 ns | flow | 0.199 ns at slow, 0.080 ns at fast | | | met |
+| logic_power, estimate at tt_025C_1v80, activity 0.1 | | flow | 0.548 mW | | | printed, gates nothing |
+| total_power_mw, goal: power plus logic_power | at most 8 mW | schematic and flow | 7.441 mW | | | met |
 
 The duty rows and the project's own rows run at five corners (duty and combiner rows on the extracted combiner):
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
 | duty_800_corners, worst 800 MHz cycle, line 30 ps long, worse TPL state | 46% to 54% | 48.4% | 48.7% | 51.4% | 48.2% | 51.5% |
-| duty_800, the same over 10 mismatch samples at tt, 3σ about the mean | 46% to 54% | 44.3% to 55.2% (missed, pending) | | | | |
+| duty_800_low, lowest of the four cycles in either TPL state, 10 mismatch samples at tt, mean less 3σ | at least 46% | 46.93% | | | | |
+| duty_800_high, highest of the four cycles in either TPL state, 10 mismatch samples at tt, mean plus 3σ | at most 54% | 52.13% | | | | |
 | band8_sampler_margin, tap 8's high time left at t0 + 150 ps, worst band the search visits, 45% reference | at least 0 ns | 1.83 ns | 1.93 ns | 0.44 ns | 1.84 ns | 1.88 ns |
 | combiner_duty_tpl_states, worst 800 MHz cycle from both TPL states, taps 30 ps long | 46% to 54% | 48.6% | 48.6% | 48.8% | 48.4% | 51.3% |
 | tap_high_gap, largest gap between a tap's high time and t0's, every band at vfast | at most 250 ps | 62.3 ps | 98.8 ps | 50.3 ps | 53.3 ps | 67.4 ps |
 
-Each of the 10 duty samples lies within 47.8% to 51.8%. With the line 30 ps long one cycle in four is 30 ps short in its high time in one TPL state and in its low time in the other (48.8% and 51.2% before any mismatch), and with the mean centred the worse state falls on either side of 50% from sample to sample, so 3σ about the mean cannot come inside 46% to 54% (design notes; the row stays pending).
+With the line 30 ps long one cycle in four is 30 ps short in its high time in one TPL state and in its low time in the other (48.8% and 51.2% before any mismatch), so under mismatch the lowest and the highest cycle are judged apart. Over the 10 samples the lowest cycle has a mean of 48.49% and a σ of 0.52%, the highest a mean of 51.37% and a σ of 0.25%. The worst cycle of the worse state, which took either side of 50% from sample to sample, is printed as duty_pct and judged only at the corners.
 
 The loop is first-order on transistors: the start decay overshoots by 0.2% at most at the three corners, and the time constants of the model and the transistors agree within 7.0% at tt and ss_hot and 15.8% at ff_cold (same run):
 
@@ -64,18 +69,19 @@ At ff_cold the transistors' step decay is 18.8 ns against 16.9 ns in the run of 
 
 The plot is the start run of the tt loop bench above (benches/plot_lock.py on its start_trace.txt; make loop-tt makes the same plot from a fresh run): t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl.
 
-Time of the same run on 8 cores: 35.2 minutes from start to end and 182.1 CPU-minutes (the user time of `.ci/run`), against the aim of 40 minutes and 180 CPU-minutes: the time is met, the CPU-minutes are missed by 2.1 (signoff/pending). The edge combiner's configuration took 16 seconds; guisca's sign-off took 25.6 minutes for the rows and 9.3 for the faults. The run before it, on 6d5275f with the schematic combiner, took 37.4 minutes and 209.6 CPU-minutes, and the one before that 185.3 on 9112c3e: the machine's load moves the CPU time by about a tenth between runs of the same benches. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
+Time of the same run on 8 cores: 29.8 minutes from start to end and 170.1 CPU-minutes (user and system time of `.ci/run`, 168.6 of them user time), against the aim of 40 minutes and 180 CPU-minutes. guisca's sign-off took 23.1 minutes for the rows and 6.3 for the faults, and the edge combiner's configuration under a minute. The CI run of 792969b, without the flow, took 35.2 minutes and 182.1 CPU-minutes with the same transistor benches and figures: the machine's load moves the CPU time by about a tenth between runs of the same benches, so the aim is met with little margin. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
 
 | Bench | Runs | tt | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| loop, CPU, both closed-loop runs and the model beside them | 3 | 24.6 min | 23.2 min | 31.1 min | 78.9 min |
-| loop, start to end | | 16.1 min | 14.9 min | 20.6 min | |
-| model, CPU | 3 | 3.3 min | 3.0 min | 3.9 min | 10.1 min |
-| offset, wall, 10 samples a corner, two runs a sample | 30 | | | | 30.0 min, longest 1.9 min |
-| duty, wall, 10 samples at tt and five corners | 15 | | | | 19.6 min, longest 2.2 min |
-| line, wall, five corners | 5 | | | | 21.4 min, longest 5.4 min |
+| loop, CPU, both closed-loop runs and the model beside them | 3 | 23.6 min | 22.0 min | 26.7 min | 72.3 min |
+| loop, start to end | | 15.5 min | 14.7 min | 17.8 min | |
+| model, CPU | 3 | 3.5 min | 3.5 min | 4.4 min | 11.4 min |
+| offset, wall, 10 samples a corner, two runs a sample | 30 | | | | 22.1 min, longest 1.4 min |
+| duty, wall, 10 samples at tt and five corners | 15 | | | | 21.0 min, longest 2.3 min |
+| line, wall, five corners | 5 | | | | 21.3 min, longest 5.9 min |
 | combiner, wall, five corners | 5 | | | | 6.0 min, longest 1.3 min |
-| combiner of edge_combiner.toml, wall, five corners, extracted | 5 | | | | 0.2 min, longest 3 s |
+| combiner of edge_combiner.toml, wall, five corners, extracted | 5 | | | | under 0.1 min |
+| flow, no corner, NUM_CORES = 2 | 1 | | | | 3.2 min wall, 2.7 CPU-minutes |
 | logic, no corner | 1 | | | | under 1 min |
 
 The planted faults, each a patch applied to a copy, were all caught in the same run:
@@ -97,7 +103,7 @@ The edge combiner with its TPL is the one drawn block. layout/edge_combiner.tcl 
 | p1 … p8 | in | active-low detector pulses, metal3 at the bottom edge, each pair either side of its gate |
 | out | out | TPL output to the clock buffer, metal3 at the top edge |
 
-Figures of the CI run of 792969b (`signoff run signoff/edge_combiner.toml`, extracted layout, capacitance only):
+Figures of the CI run of 90efd1d (`signoff run signoff/edge_combiner.toml`, extracted layout, capacitance only), the same as in that of 792969b:
 
 | Figure | Value |
 |---|---|
@@ -135,12 +141,13 @@ The line current is a floor I0 plus (vctrl − Vgs)/R from a converter degenerat
 
 ## Sign-off
 
-`signoff` is a tool that this project needs and does not contain; it is installed on the build machine (`signoff help`). It runs the benches of signoff/guisca.toml at the corners that the specification's limits name and holds each figure to its limit, and for signoff/edge_combiner.toml it also runs DRC, LVS and extraction of the drawn block. Only a last line of SIGNOFF PASS is signed off. Until every row is met a run can at best end in SIGNOFF OPEN, which means that all that failed is on signoff/pending.
+`signoff` is a tool that this project needs and does not contain; it is installed on the build machine (`signoff help`). It runs the benches of signoff/guisca.toml at the corners that the specification's limits name and holds each figure to its limit, and for signoff/edge_combiner.toml it also runs DRC, LVS and extraction of the drawn block. Only a last line of SIGNOFF PASS is signed off. A run whose failures are all on signoff/pending ends in SIGNOFF OPEN, which is not a sign-off. The flow bench also needs OpenROAD-flow-scripts under $FLOW_HOME, and flow/guisca_ctrl.sdc sources signoff's own port-budget procedures (/opt/signoff/sdc.tcl).
 
 | Command | What it does |
 |---|---|
 | `python3 -m pip install -r requirements.txt` | installs NumPy and Matplotlib for the benches and the plot |
 | `make test` | Verilator lint and Yosys synthesis of guisca_ctrl, the Icarus reset test, and the tests of the measurement code |
+| `make flow` | runs guisca_ctrl through the stock OpenROAD flow into build/flow and prints its figures |
 | `make loop-tt` | runs the closed loop on transistors at the typical corner and writes doc/lock_tt.png |
 | `make crossings` | block benches at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI |
 | `make layout` | builds the edge combiner's layout from layout/edge_combiner.tcl into build/layout |
@@ -177,6 +184,24 @@ The transient uses trap integration with a 12.5 ps maximum step, 100 steps an ou
 
 guisca_ctrl (rtl/guisca_ctrl.sv) holds the reset synchroniser, the sequencer, the band search, lock detection and the register block. Its ports, registers and timing are in doc/registers.rst. The model of the analog blocks (model/guisca_model.sv) and its parameters are in doc/model.rst. The logic bench (benches/logic.py) closes guisca_ctrl's loops around the model with one parameter set typed for it (tests/cases/model_params_tt.txt) and runs the Icarus reset test; the model bench (benches/model.py) measures the parameters at each corner and runs the model for bandwidth, lock time, ratio settling and the random-jitter estimate (benches/jitter.py).
 
+### Logic flow
+
+guisca_ctrl goes through the stock OpenROAD flow for sky130hd by `make flow` (flow/flow.py), which writes everything into build/flow. flow/config.mk reads the SystemVerilog through the flow's slang front end and repairs timing at two corners, the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, with 0.05 ns of setup and 0.1 ns of hold margin and a fixed OR_SEED. After the clock tree the SDC is read again, so that port budgets count from the built tree, before the timing repair. A report step then loads the final database and its SPEF at both corners and writes the worst path of each group, setup and hold, and the power at the typical corner. The script adds the detailed route's violations, the final antenna check and the flow's KLayout DRC into route_violations, and fails on any missing report, section or unread line. Only input ports get a port buffer: a buffer on en took 0.28 ns of its 2 ns at the slow corner.
+
+The SDC (flow/guisca_ctrl.sdc) sets a 5% derate, early and late, on every path.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| clk | 10 ns, 0.2 ns setup and 0.05 ns hold uncertainty, driven by a clkinv_2 | clk_logic, the reference divided by two in tspc_div2 |
+| early, late, long | 2 ns max delay to the first synchroniser flop, clock latency ignored, no hold check, driven by a dfxtp_1 | launched by the phase sampler's kit flops on the taps, asynchronous to clk_logic, and each enters a two-flop synchroniser |
+| en[7:0] | output delay 8 ns from the clk port, 5 fF | enable_retime latches en on t6 and needs it within 2 ns of the clk_logic edge |
+| hold | output delay 6 ns from the clk port, 30 fF | the PFD retimes hold on the next reference edge, half a clk_logic period later |
+| band[3:0] | output delay 5 ns from the clk port, 30 fF | the line has a whole reference cycle to settle before the search counts its decisions |
+| reg_addr, reg_wdata, reg_write, rst_n | input delay 3 ns, 0.1 ns at least, from the mean clock arrival at the registers | the host's own flops on clk_logic; rst_n asserts at once and is released through the reset synchroniser |
+| reg_rdata, locked, cal_fail | output delay 3 ns from the mean clock arrival, 10 fF | read by the host's flops on clk_logic |
+
+In the CI run of 90efd1d synthesis gave 320 cells (3198 µm²), routed with no violation. Synthesis merges equal flops: one flop drives en[0], en[2], en[4] and en[6] (taps 1, 3, 5 and 7), another en[1] and en[5], and en[3] and en[7] are tied high, since taps 4 and 8 are enabled in every mode. The flop with four outputs sets the worst setup slack at the slow corner.
+
 ## Files
 
 | Folder | Contents |
@@ -185,6 +210,7 @@ guisca_ctrl (rtl/guisca_ctrl.sv) holds the reset synchroniser, the sequencer, th
 | layout/ | the edge combiner's Magic script and the plot of its layout |
 | benches/ | ngspice decks of the block benches, the loop, model and logic benches with their measurement code, and the lock plot |
 | rtl/ | guisca_ctrl |
+| flow/ | the stock OpenROAD flow's configuration for guisca_ctrl, its SDC, the step after the clock tree, the report step and the script that runs them |
 | tb/ | the Icarus reset test and the testbench that runs the model around guisca_ctrl |
 | model/ | real-number model of the analog blocks |
 | sweeps/ | the crossings configuration, run by make crossings outside CI |
