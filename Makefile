@@ -40,9 +40,12 @@ loop-tt:
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(LOOP_TT)/start_trace.txt doc/lock_tt.png --title "closed loop from 300 ps short, schematic, tt (make loop-tt)"
 
-# block benches at the crossings of the specification's ranges, outside CI
+# block benches at the crossings of the specification's ranges, outside CI, and the offset and
+# loop benches at the two crossings where the lock point moves furthest (nominal, no mismatch)
 CROSSINGS = ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 CROSSING_BENCHES = line linebias pump pfd sampler divider retime combiner
+LOCK_CROSSINGS = ss_cold,ff_hot_low
+LOCK_CROSSING_BENCHES = offset loop
 
 crossings:
 	mkdir -p build/crossings
@@ -50,6 +53,12 @@ crossings:
 	failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2 > build/crossings/$$bench.log 2>&1; \
+	  status=$$?; \
+	  echo "$$bench: exit $$status" >> build/crossings/status.log; \
+	  [ $$status -eq 0 ] || failed=1; \
+	done; \
+	for bench in $(LOCK_CROSSING_BENCHES); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $(LOCK_CROSSINGS) --samples 0 -j 2 > build/crossings/$$bench.log 2>&1; \
 	  status=$$?; \
 	  echo "$$bench: exit $$status" >> build/crossings/status.log; \
 	  [ $$status -eq 0 ] || failed=1; \

@@ -24,19 +24,17 @@ LOCK_WINDOW = 50e-12
 SHORT = 300e-12
 PERIOD_STEP = 50e-12
 
-# start run: from 300 ps short until the error's trend over the last cycles is under 0.2 ps a
-# cycle, then the held cycles
-START_CYCLES = 56
+# One closed-loop run: from 300 ps short, the held cycles once the error's trend over the last
+# cycles is under 0.2 ps a cycle, and from that lock the period step and three time constants of
+# the slowest corner after it (34 ns at ss_hot: 20 cycles, two skipped, and a fifth more). The
+# step comes at a fixed cycle, late enough for the slowest settling seen (held cycles ending at
+# 54 at ss_hot), and the bench fails if the error still moves before it.
+STEP_AT = 60
+AFTER_STEP_CYCLES = 26
+STEP_SKIP = 2
 HELD_CYCLES = 20
 TREND_CYCLES = 8
 TREND_LIMIT = 0.2e-12
-
-# step run: from the lock point, the period step, and three time constants of the slowest
-# corner after it (33 ns at ss_hot: 20 cycles, two skipped, and a fifth more)
-LOCK_CYCLES = 5
-AFTER_STEP_CYCLES = 26
-STEP_AT = LOCK_CYCLES + 1
-STEP_SKIP = 2
 # The sampler registers a decision on the t0 edge after the one it judges, and the first
 # edge through the line starts from rest, so the decision on the second edge is read,
 # after the fourth t0 edge and its flop's clock to output.
@@ -60,7 +58,7 @@ LINE_STEP = 25e-12
 # pulse would also pull vctrl towards vfast through the loop filter's switch. Q alone
 # does not keep the kit flop set; its slave storage node must start high as well.
 HELD_PFD = ("xdut.xpfd.hold_sync", "xdut.xpfd.xflop_hold.a_1032_413#")
-START_DRIFT = 5e-3
+START_DRIFT = 0.5e-3
 
 ROOT = pathlib.Path.cwd()
 PROJECT_LEVELS = ("circuits/delay_line.sp", "circuits/guisca_analog.sp")
@@ -140,9 +138,8 @@ class Bench:
         return np.array(delays)
 
     def line_session(self, runs):
-        """Band search and the vctrl presets 300 ps short and at the lock point, on the IP with
-        vctrl forced from the bench. The start run begins as soon as its preset is known, and the
-        step run after the second preset; both are appended to runs."""
+        """Band search and the vctrl preset 300 ps short, on the IP with vctrl forced from the
+        bench. The closed-loop run begins as soon as its preset is known and is appended to runs."""
         body = "\n".join([self.reference(int(np.ceil(max(SEARCH_CYCLES, PRESET_CYCLES))) + 1), self.logic(0, X1_TAPS),
                           "vforce xdut.vctrl 0 dc 0"])
         deck = self.deck("line", body)
@@ -157,15 +154,11 @@ class Bench:
                 seed = [(vfast, self.second_delay(session, band, vfast, "preset_fast"))]
             short, gain, points = self.preset(session, band, PERIOD - SHORT, seed, "preset_short")
             short = (short, self.excess[band, points[-1][0]])
-            runs.append(self.start_loop("start", band, short, START_CYCLES))
-            lock, _, points = self.preset(session, band, PERIOD, points, "preset_lock")
-            lock = (lock, self.excess[band, points[-1][0]])
-            runs.append(self.start_loop("step", band, lock, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT))
+            runs.append(self.start_loop("start", band, short, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT))
         finally:
             session.close()
-        self.log.append(f"first edge from rest longer than the second by {short[1] * 1e12:.1f} ps 300 ps short"
-                        f" and {lock[1] * 1e12:.1f} ps at the lock point")
-        return band, vfast, short, lock, gain
+        self.log.append(f"first edge from rest longer than the second by {short[1] * 1e12:.1f} ps 300 ps short")
+        return band, vfast, short, gain
 
     def line_run(self, session, band, vctrl, cycles, name):
         for bit in range(4):
@@ -279,32 +272,36 @@ class Bench:
         return record
 
     def held_figures(self, record):
-        """Lock figures over the held cycles of the start run and the cycle they start at."""
+        """Lock figures over the held cycles before the period step, the cycle they start at, and
+        the index of the first error after the step."""
         errors = record["errors"]
-        start = held_start(errors)
+        kept = record["kept"]
+        step = step_index(np.concatenate(([PERIOD], np.diff(kept))), HELD_CYCLES + 1)
+        before = errors[:step]
+        start = held_start(before)
         settled = start is not None
         if not settled:
-            start = len(errors) - HELD_CYCLES - 1
+            start = len(before) - HELD_CYCLES - 1
             self.log.append(f"the error's trend never fell under {TREND_LIMIT * 1e12:.1f} ps a cycle with"
-                            f" {HELD_CYCLES} cycles left; the last {HELD_CYCLES} are taken as held")
+                            f" {HELD_CYCLES} cycles left before the step; the last {HELD_CYCLES} are taken as held")
         data = record["data"]
         figures = measure.lock_figures(record["t0"], record["t8"], record["out"], data["time"], data["i(vip)"],
-                                       self.vdd, record["kept"][start] - PERIOD / 2, HELD_CYCLES, LOCK_WINDOW)
+                                       self.vdd, kept[start] - PERIOD / 2, HELD_CYCLES, LOCK_WINDOW)
+        held = kept[start:start + HELD_CYCLES]
+        figures["vctrl_lock_v"] = float(np.mean(np.interp(held, data["time"], data["v(xdut.vctrl)"])))
         figures["held_start_cycle"] = start if settled else -1
         figures["held_drift_ps"] = abs(trend(errors[start:start + HELD_CYCLES])) * 1e12
         figures["overshoot_pct"] = overshoot(errors, start + HELD_CYCLES)
-        return figures, start + HELD_CYCLES
+        return figures, start + HELD_CYCLES, step
 
-    def model_decays(self, band, short, lock):
-        """The model from the same band, vctrl and reference as each transistor run, with
+    def model_run(self, band, short):
+        """The model from the same band, vctrl and reference as the transistor run, with
         parameters measured here."""
         params = blocks.measure_blocks(self.folder, self.vdd, band=band, log=self.log)
         path = self.folder / "model_params.txt"
         params.write(path)
-        start = modelsim.decay(path, band, short, PERIOD, START_CYCLES)
-        step = modelsim.decay(path, band, lock, PERIOD, STEP_AT + AFTER_STEP_CYCLES, period_step_at=STEP_AT,
+        return modelsim.decay(path, band, short, PERIOD, STEP_AT + AFTER_STEP_CYCLES, period_step_at=STEP_AT,
                               new_period=PERIOD - PERIOD_STEP)
-        return start, step
 
 
 @dataclasses.dataclass
@@ -348,8 +345,9 @@ def overshoot(errors, end):
     return max(0.0, float(np.max(beyond))) / abs(start) * 100
 
 
-def step_index(periods, held=0):
-    """Index of the first error taken after the short period."""
+def step_index(periods, held):
+    """Index of the first error taken after the short period, which must come after held
+    errors."""
     short = np.flatnonzero(np.asarray(periods) < PERIOD - PERIOD_STEP / 2)
     if not len(short):
         raise BenchError("no reference period step in the record")
@@ -358,17 +356,27 @@ def step_index(periods, held=0):
     return int(short[0])
 
 
-def transistor_step(kept, errors):
+def step_trend(errors, step):
+    """Trend of the errors over the cycles just before the step, which must lie under the
+    limit."""
+    if step < TREND_CYCLES:
+        raise BenchError(f"only {step} errors before the step, {TREND_CYCLES} needed for its trend")
+    slope = trend(np.asarray(errors, dtype=float)[step - TREND_CYCLES:step])
+    if abs(slope) >= TREND_LIMIT:
+        raise BenchError(f"the error moves {slope * 1e12:.2f} ps a cycle before the period step: not at lock")
+    return slope
+
+
+def transistor_step(kept, errors, held):
     """Each error is the t8 edge nearest a t0 edge, minus that t0 edge."""
     periods = np.concatenate(([PERIOD], np.diff(kept)))
-    return decay.settling(np.asarray(errors, dtype=float)[step_index(periods, LOCK_CYCLES - 1):],
+    return decay.settling(np.asarray(errors, dtype=float)[step_index(periods, held):],
                           PERIOD - PERIOD_STEP, skip=STEP_SKIP)
 
 
-def model_step(run):
+def model_step(run, held):
     """The model's error n is t8(n) minus t0(n + 1), and its period t0(n + 1) minus t0(n)."""
-    return decay.settling(run.error[step_index(run.period, LOCK_CYCLES - 1):], PERIOD - PERIOD_STEP,
-                          skip=STEP_SKIP)
+    return decay.settling(run.error[step_index(run.period, held):], PERIOD - PERIOD_STEP, skip=STEP_SKIP)
 
 
 def agreement(model, transistors):
@@ -382,13 +390,15 @@ def main():
     runs = []
     try:
         bench = Bench(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")))
-        band, vfast, short, lock, gain = bench.line_session(runs)
-        model_start, model_step_run = bench.model_decays(band, short[0], lock[0])
-        start, step = (bench.closed_loop(run) for run in runs)
-        figures, end = bench.held_figures(start)
-        transistor_taus = (decay.settling(start["errors"][:end], PERIOD).tau,
-                           transistor_step(step["kept"], step["errors"]).tau)
-        model_taus = (decay.settling(model_start.error[:end], PERIOD).tau, model_step(model_step_run).tau)
+        band, vfast, short, gain = bench.line_session(runs)
+        model = bench.model_run(band, short[0])
+        record = bench.closed_loop(runs[0])
+        figures, end, step = bench.held_figures(record)
+        model_at = step_index(model.period, end)
+        trends = (step_trend(record["errors"], step), step_trend(model.error, model_at))
+        transistor_taus = (decay.settling(record["errors"][:end], PERIOD).tau,
+                           transistor_step(record["kept"], record["errors"], end).tau)
+        model_taus = (decay.settling(model.error[:end], PERIOD).tau, model_step(model, end).tau)
     except Exception as error:
         for run in runs:
             if run.process.poll() is None:
@@ -407,12 +417,14 @@ def main():
     print(f"band = {band}")
     print(f"vfast_v = {vfast:.4f}")
     print(f"vctrl_preset_v = {short[0]:.4f}")
-    print(f"vctrl_lock_v = {lock[0]:.4f}")
-    print(f"first_edge_excess_ps = {lock[1] * 1e12:.1f}")
+    print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
+    print(f"first_edge_excess_ps = {short[1] * 1e12:.1f}")
     print(f"line_gain_ns_per_v = {abs(gain) * 1e9:.3f}")
-    print(f"first_error_ps = {start['errors'][0] * 1e12:.1f}")
+    print(f"first_error_ps = {record['errors'][0] * 1e12:.1f}")
     print(f"locked = {figures['locked']}")
     print(f"held_start_cycle = {figures['held_start_cycle']}")
+    print(f"step_trend_ps = {abs(trends[0]) * 1e12:.3f}")
+    print(f"step_trend_model_ps = {abs(trends[1]) * 1e12:.3f}")
     for name in ("static_phase_ps", "worst_phase_ps", "power_mw", "dj_pp_ps", "out_period_ps", "held_drift_ps",
                  "overshoot_pct"):
         print(f"{name} = {figures[name]:.3f}")

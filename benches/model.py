@@ -9,14 +9,16 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import decay  # noqa: E402
+import loop  # noqa: E402
 import modelsim  # noqa: E402
 
 PERIOD = 5e-9
-# small-signal decay: a 50 ps period step once the model sits at the lock point
-PERIOD_STEP = 50e-12
-STEP_AT = 10
-AFTER_STEP_CYCLES = 60
-STEP_SKIP = 2
+# small-signal decay: a 50 ps period step once the model has settled at the lock point, fitted over
+# the loop bench's record after the step so that both benches read the same decay
+PERIOD_STEP = loop.PERIOD_STEP
+STEP_AT = 40
+AFTER_STEP_CYCLES = loop.AFTER_STEP_CYCLES
+STEP_SKIP = loop.STEP_SKIP
 DUTIES = (0.45, 0.5)
 LOCK_LIMIT_US = 10
 RATIO_CHANGES = ((1, 2), (1, 4), (2, 1), (2, 4), (4, 1), (4, 2))
@@ -74,6 +76,7 @@ def step_decay(path, band, vctrl, simulator=None):
     short = np.flatnonzero(run.period < PERIOD - PERIOD_STEP / 2)
     if not len(short):
         raise ModelBenchError("no reference period step in the model's record")
+    loop.step_trend(run.error, short[0])
     return decay.settling(run.error[short[0]:], PERIOD - PERIOD_STEP, skip=STEP_SKIP)
 
 

@@ -10,6 +10,7 @@ import decay  # noqa: E402
 import loop  # noqa: E402
 
 PERIOD = loop.PERIOD
+HELD = loop.HELD_CYCLES + 1
 
 
 def step_record(ratio, offset=3e-12, before=loop.STEP_AT, after=loop.AFTER_STEP_CYCLES):
@@ -71,15 +72,46 @@ class Overshoot(unittest.TestCase):
             loop.overshoot([-300e-12] + [0.0] * 10, 11)
 
 
+class StepTrend(unittest.TestCase):
+    def test_settled_record_passes(self):
+        t0, errors = step_record(0.8)
+        self.assertAlmostEqual(loop.step_trend(errors, loop.STEP_AT), 0.0)
+
+    def test_known_slope_both_signs(self):
+        for slope in (0.1e-12, -0.1e-12):
+            errors = [3e-12 + slope * n for n in range(loop.STEP_AT)] + [50e-12] * 5
+            self.assertAlmostEqual(loop.step_trend(errors, loop.STEP_AT), slope)
+
+    def test_moving_error_fails_both_signs(self):
+        for slope in (0.3e-12, -0.3e-12):
+            errors = [3e-12 + slope * n for n in range(loop.STEP_AT)] + [50e-12] * 5
+            with self.assertRaises(loop.BenchError):
+                loop.step_trend(errors, loop.STEP_AT)
+
+    def test_window_ends_at_the_step(self):
+        # a ramp that stops before the trend's window passes, one that runs into it fails
+        for stop, fails in ((loop.STEP_AT - loop.TREND_CYCLES, False), (loop.STEP_AT - 3, True)):
+            errors = [0.5e-12 * min(n, stop) for n in range(loop.STEP_AT)] + [50e-12] * 5
+            if fails:
+                with self.assertRaises(loop.BenchError):
+                    loop.step_trend(errors, loop.STEP_AT)
+            else:
+                self.assertAlmostEqual(loop.step_trend(errors, loop.STEP_AT), 0.0)
+
+    def test_too_few_errors_fail(self):
+        with self.assertRaises(loop.BenchError):
+            loop.step_trend([0.0] * 5, 5)
+
+
 class StepDecay(unittest.TestCase):
     def test_known_ratio(self):
         t0, errors = step_record(0.8)
-        tau = loop.transistor_step(t0, errors).tau
+        tau = loop.transistor_step(t0, errors, HELD).tau
         self.assertAlmostEqual(tau / (-(PERIOD - loop.PERIOD_STEP) / np.log(0.8)), 1, delta=0.02)
 
     def test_half_gain_is_seen(self):
-        fast = loop.transistor_step(*step_record(0.6)).tau
-        slow = loop.transistor_step(*step_record(0.8)).tau
+        fast = loop.transistor_step(*step_record(0.6), HELD).tau
+        slow = loop.transistor_step(*step_record(0.8), HELD).tau
         self.assertAlmostEqual(slow / fast, np.log(0.6) / np.log(0.8), delta=0.05)
 
     def test_model_alignment(self):
@@ -87,22 +119,22 @@ class StepDecay(unittest.TestCase):
         periods = np.concatenate((np.diff(t0), [PERIOD - loop.PERIOD_STEP]))
         # the model's error n is compared with t0(n + 1), so its period list leads by one
         run = types.SimpleNamespace(error=errors[1:], period=periods[:-1])
-        tau = loop.model_step(run).tau
+        tau = loop.model_step(run, HELD).tau
         self.assertAlmostEqual(tau / (-(PERIOD - loop.PERIOD_STEP) / np.log(0.8)), 1, delta=0.02)
 
     def test_no_step_fails(self):
         _, errors = step_record(0.8)
         with self.assertRaises(loop.BenchError):
-            loop.transistor_step(np.arange(len(errors)) * PERIOD, errors)
+            loop.transistor_step(np.arange(len(errors)) * PERIOD, errors, HELD)
 
     def test_step_too_early_fails(self):
-        t0, errors = step_record(0.8, before=2)
+        t0, errors = step_record(0.8, before=HELD - 1)
         with self.assertRaises(loop.BenchError):
-            loop.transistor_step(t0, errors)
+            loop.transistor_step(t0, errors, HELD)
 
     def test_record_under_three_time_constants_fails(self):
         with self.assertRaises(decay.DecayError):
-            loop.transistor_step(*step_record(0.95))
+            loop.transistor_step(*step_record(0.95), HELD)
 
 
 class Agreement(unittest.TestCase):
