@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient plot from a trace of the loop bench (start_trace.txt or step_trace.txt)."""
+"""Lock transient plot from a trace of the loop bench (start_trace.txt)."""
 
 import argparse
 import sys

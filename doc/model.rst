@@ -152,9 +152,12 @@ Figures
    * - bw_mhz
      - small-signal bandwidth at lock, 1/(2πτ): the model starts at the lock
        point of the band that the search keeps, the reference period shortens
-       by 50 ps after 10 cycles, and t8 minus t0 over the 60 cycles after the
+       by 50 ps after 40 cycles, and t8 minus t0 over the 26 cycles after the
        step, less the first two, is fitted with an exponential and its own
-       final value (decay.settling), which must span three time constants
+       final value (decay.settling), which must span three time constants.
+       The record after the step is the loop bench's, so that both benches
+       fit the same decay, and the bench fails when the error's trend over
+       the eight cycles before the step is 0.2 ps a cycle or more
    * - lock_us
      - reset release to locked, band search included, worse of 45% and 50%
        reference duty

@@ -158,14 +158,14 @@ The line current is a floor I0 plus (vctrl − Vgs)/R from a converter degenerat
 
 ## Loop bench
 
-The loop bench (benches/loop.py) simulates the whole of guisca_analog at one corner. It first runs the IP with vctrl forced from the bench, to pick the band that the search would choose (halving the code as the logic does, and keeping the largest band whose sampler decision at vfast is neither late nor long) and to find by secant steps the vctrl that makes the line 300 ps short in that band and the vctrl at which it is one period long. Two closed-loop runs follow, each in its own ngspice process and thread: the start run begins as soon as its preset is known and the step run once the lock point is. Both start with hold low, the ×4 enables and the PFD's hold flop set, as just after hold falls. The reference comes through 100 Ω with 70 ps edges, and clk_out drives 200 fF. The first wave leaves the line from rest and takes longer than the waves after it, so the first reference period is stretched by the excess that the preset measured at the same vctrl.
+The loop bench (benches/loop.py) simulates the whole of guisca_analog at one corner. It first runs the IP with vctrl forced from the bench, to pick the band that the search would choose (halving the code as the logic does, and keeping the largest band whose sampler decision at vfast is neither late nor long) and to find by secant steps the vctrl that makes the line 300 ps short in that band. One closed-loop run follows in its own ngspice process and thread, with hold low, the ×4 enables and the PFD's hold flop set, as just after hold falls. The bench fails if vctrl moves more than 0.5 mV before the first tap 8 edge. The reference comes through 100 Ω with 70 ps edges, and clk_out drives 200 fF. The first wave leaves the line from rest and takes longer than the waves after it, so the first reference period is stretched by the excess that the preset measured at the same vctrl.
 
-| Run | Start | Length |
-|---|---|---|
-| start | 300 ps short | 56 reference cycles: the settling and the 20 held cycles |
-| step | at the lock point | 5 cycles, then the reference period shortens by 50 ps (200 to 202 MHz) for 26 cycles |
+| Part of the run | Cycles |
+|---|---|
+| settling from 300 ps short, then the 20 held cycles | reference cycles 0 to 59 |
+| the reference period shortens by 50 ps (200 to 202 MHz) | from cycle 60, for 26 cycles |
 
-While the transistors run, the bench measures the model's parameters at the same corner (benches/blocks.py) and runs the model through the same two runs, from the same band, vctrl and reference.
+The period step is taken from the loop's own lock. The held cycles must end before the step, and the bench fails when the error's trend over the eight cycles before the step is 0.2 ps a cycle or more, in the transistors or in the model. While the transistors run, the bench measures the model's parameters at the same corner (benches/blocks.py) and runs the model through the same run, from the same band, vctrl and reference.
 
 | Figure | Definition |
 |---|---|
@@ -173,10 +173,12 @@ While the transistors run, the bench measures the model's parameters at the same
 | static_phase_ps | magnitude of the mean of those errors over the held cycles |
 | power_mw | mean power from the IP's own supply over the held cycles |
 | dj_pp_ps | spread of clk_out's periods over the held cycles |
-| held_start_cycle | first cycle of the start run whose eight preceding errors trend by less than 0.2 ps a cycle with 20 cycles left; −1 when none is, and the last 20 cycles are then taken as held |
+| held_start_cycle | first cycle of the run whose eight preceding errors trend by less than 0.2 ps a cycle with 20 cycles left; −1 when none is, and the last 20 cycles are then taken as held |
 | held_drift_ps | least-squares slope of t8 minus t0 over the held cycles, in ps a cycle |
+| step_trend_ps, step_trend_model_ps | least-squares slope of t8 minus t0 over the eight cycles before the period step, in ps a cycle, transistors and model |
+| vctrl_lock_v | mean vctrl at the t0 edges of the held cycles |
 | overshoot_pct | the furthest the error swings past the held mean, in percent of the start error's distance from it |
-| agreement_pct | the time constants of the decay of t8 minus t0 in the start run (up to the end of the held cycles) and after the period step (from the third cycle after it), each fitted with an exponential and its own final value over at least three time constants (benches/decay.py), in the model against the transistors; the worse difference in percent of the transistors' |
+| agreement_pct | the time constants of the decay of t8 minus t0 from 300 ps short (up to the end of the held cycles) and after the period step (from the third cycle after it), each fitted with an exponential and its own final value over at least three time constants (benches/decay.py), in the model against the transistors; the worse difference in percent of the transistors' |
 
 The transient uses trap integration with a 12.5 ps maximum step, 100 steps an output cycle. Over the first two cycles this step puts t8 about 5 ps later than a 3.125 ps step does, so the phase figures carry about 5 ps of integration error.
 
