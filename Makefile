@@ -43,7 +43,7 @@ loop-tt:
 # block benches at the crossings of the specification's ranges, outside CI, and the offset and
 # loop benches at the two crossings where the lock point moves furthest (nominal, no mismatch)
 CROSSINGS = ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
-CROSSING_BENCHES = line linebias pump pfd sampler divider retime combiner
+CROSSING_BENCHES = line linebias pump pump_window pfd sampler divider retime combiner
 LOCK_CROSSINGS = ss_cold,ff_hot_low
 LOCK_CROSSING_BENCHES = offset loop
 

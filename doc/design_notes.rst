@@ -515,3 +515,36 @@ combiner.
        state apart, duty_800_low and duty_800_high. The same ten samples
        give 46.93% and 52.13% (CI run of 90efd1d), both met. The earlier entry here called the row
        out of reach for a centred design; that reading was wrong.
+   * - charge_pump
+     - At ss_cold the up and down currents parted above 0.82 V, 12.6% at
+       0.85 V inside the window that ends at 0.88 V (make crossings on
+       b1960af). The up cascode p7 had its gate on vctrl, so p2's drain
+       sat one source-to-gate voltage of p7 above vctrl and p2 left
+       saturation, and the trim device could only add to the down sink.
+     - p7 and p9 take their gates from a fixed bias, a diode p14 and 26 kΩ
+       fed from the nbias reference, which holds p2's drain about 0.3 V
+       under vdd at any vctrl. Pump bench at ss_cold on b875fe0: up and
+       down within 0.0034% from 0.35 to 1.0 V.
+   * - charge_pump, dummy buffer
+     - At ff_hot_low the self-biased cascode mirror held the pair's drain
+       near 0.73 V, so the pair left saturation at low vctrl: the idle
+       offset of dummy was 8.5 mV at 0.60 V and 82 mV at 0.35 V, inside
+       the window from 0.336 V (fourth design review, finding 24).
+     - Tried first, in probe decks outside the project at ff_hot_low, tt
+       and ss_cold: pmos cascodes gated from vctrl under a pair with its
+       body on vdd. With 512/1 cascodes over a 120/4 pair the offset stayed
+       within 0.8 mV at ff_hot_low, but dummy was still 4 mV off 5 ns after
+       a 10 mV step of vctrl at tt, where the old buffer was within 0.4 mV
+       in 3 ns. A low-voltage cascode mirror alone, with the mirror's gate
+       node on the pair's drain, was as fast as the old buffer, but the
+       offset then followed vctrl less that node's voltage through the
+       pair's output conductance, +8.4 mV at 0.35 V and −5.7 mV at 0.80 V
+       at ff_hot_low. Kept: that mirror and a slow trim. cp_opamp compares
+       dummy with vctrl and sets p18, which returns part of the current
+       that n16 adds to the output side. A first trim through an nmos
+       beside n11 balanced with the amplifier's output near 0.5 V, where
+       cp_opamp's own offset is −0.6 to −1.3 mV; p18 balances near 0.9 V.
+       Probe deck on b875fe0, 20 mV steps over each corner's window from
+       vlo to vfast + 0.1 V: at most 0.26 mV at tt, ss_hot, ff_cold,
+       ss_cold, ss_low_rc and ff_high_rc, and 0.85 mV at ff_hot_low, with
+       up and down within 0.012%.
