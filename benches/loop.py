@@ -28,7 +28,7 @@ PERIOD_STEP = 50e-12
 # cycles is under 0.2 ps a cycle, and from that lock the period step and three time constants of
 # the slowest corner after it (34 ns at ss_hot: 20 cycles, two skipped, and a fifth more). The
 # step comes at a fixed cycle, late enough for the slowest settling seen (held cycles ending at
-# 54 at ss_hot), and the bench fails if the error still moves before it.
+# 59 at ss_hot), and the bench fails if the error still moves before it.
 STEP_AT = 60
 AFTER_STEP_CYCLES = 26
 STEP_SKIP = 2

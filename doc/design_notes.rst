@@ -548,3 +548,63 @@ combiner.
        vlo to vfast + 0.1 V: at most 0.26 mV at tt, ss_hot, ff_cold,
        ss_cold, ss_low_rc and ff_high_rc, and 0.85 mV at ff_hot_low, with
        up and down within 0.012%.
+   * - loop bench
+     - The step run did not start at lock (fourth design review, finding
+       23). Its vctrl preset was read on the second wave from rest at a
+       25 ps time step while the loop runs at 12.5 ps, the pump's trims
+       and the band plates started from their operating point, and five
+       cycles came before the step. At ff_cold the error rose from −5.2 to
+       19.1 ps before the step (CI run of 6062a05).
+     - One closed-loop run: from 300 ps short, the held cycles, and the
+       period step at reference cycle 60 from the loop's own lock, with
+       the bench failing when the error's trend over the eight cycles
+       before the step is 0.2 ps a cycle or more, in the transistors or
+       the model. There is no lock preset any more. START_DRIFT is 0.5 mV
+       (the runs moved 0.09 to 0.17 mV in the CI run of 90efd1d). Loop
+       bench at ff_cold on c832a82, old pump: trend 0.002 ps a cycle,
+       step decay 19.47 ns on transistors against 15.93 ns in the model,
+       agreement 18.2% against 15.8% before; the gap is the loop's own,
+       not the start-up's. With the pump of b875fe0: 18.42 against
+       16.69 ns, agreement 9.4%.
+   * - model bench, loop bench
+     - The model gave two step decays at ss_hot in the CI run of 6062a05:
+       29.1 ns in the model bench (bandwidth 5.46 MHz) and 33.6 ns in the
+       loop bench's model run. Both start within 1 mV of the same lock
+       point; the model bench fitted 58 cycles after the step and the loop
+       bench 24. The decay is not one exponential: a tail of about 2.5 ps
+       of the 49 ps amplitude settles more slowly, and the shorter record's
+       fit takes it into its final value (−3.08 ps against −0.59 ps) and a
+       longer time constant (model runs on the CI run's parameters:
+       33.95 ns over 24 cycles, 29.18 ns over 58, from either start).
+     - The model bench steps after 40 cycles at the lock point and fits
+       the loop bench's 26 cycles after the step, so both read the same
+       decay: 33.94 ns at ss_hot, 4.69 MHz (model bench on c832a82).
+   * - offset bench
+     - The bench searched zero net charge at vfast, but the loop locks
+       where the band search leaves it, 64 mV under vfast at ff_hot_low
+       (fourth design review, finding 24).
+     - The bench finds the lock point first: the band search at vfast as
+       the line bench makes it, then secant steps on vctrl until the line
+       is within 20 ps of one period. The line is taken as eight times one
+       delay_stage that a stage drives and that a stage and a tap buffer
+       load, because a whole delay_line in the deck added its 300 devices
+       to every time step of the skew search (110 s of CPU a nominal run
+       against 43 s). The proxy reads the line a little short, so its lock
+       point lies 0.3 to 7.3 mV under the whole line's and up to 10 mV
+       under the closed loop's (offset runs at five corners on the change).
+       A nominal run takes 62 to 87 s of CPU.
+   * - charge_pump
+     - After a 10 mV step of vctrl the pump's net charge a cycle, under
+       the overlap pulses, keeps a tail of 0.1 to 0.2 fC that decays over
+       50 ns and more, largest at the low end of the window (pump_window
+       bench on 3924971: trim_settle_cycles 10, 9 and 11 at tt, ss_hot
+       and ff_cold; at ff_hot_low the last cycles still drift and the
+       bench fails). Probe runs of the bench at tt in a working copy: with
+       line_bias's input held still the tail stays, so it is the pump's
+       own; a smaller offset-trim capacitor (0.13 against 0.8 pF) left it
+       unchanged; the replica loop's Miller capacitor at a quarter (0.25
+       pF) turned it into a ringing of about 70 ns. The replica loop
+       settles slowly because its second pole sits on the 2.4 pF of the
+       trim devices' gates (n5 and n8, 24/6 each).
+     - Not mended. Smaller trim devices would move that pole out but lose
+       matching area. On the pending list as pump_trim_settle.
