@@ -38,7 +38,7 @@ reset-test:
 
 loop-tt:
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOP_TT)/start_trace.txt doc/lock_tt.png --title "closed loop from 300 ps short, schematic, tt (make loop-tt)"
+	$(PYTHON) benches/plot_lock.py $(LOOP_TT)/start_trace.txt doc/lock_tt.png --title "from 300 ps short, then a 50 ps period step, tt (make loop-tt)"
 
 # block benches at the crossings of the specification's ranges, outside CI, and the offset and
 # loop benches at the two crossings where the lock point moves furthest (nominal, no mismatch)

@@ -356,13 +356,22 @@ the blocks were built.
        −5.2 to 19.1 ps in the five cycles before the step, and
        agreement_pct there is 15.8% against 20.
      - model_agreement judged partly on the bench's own start-up
-     - The step only once the transistor loop has settled, with the
-       error's trend over the cycles before it under 0.2 ps a cycle, the
-       preset at the loop's time step, and the model stepped from its own
-       lock.
-     - Not yet covered. It is the next change, "Keep the pump's dummy and
-       its match over the whole control window, judge static phase where
-       the loop locks, and take the period step at lock".
+     - One closed-loop run: from 300 ps short, the held cycles, and the
+       period step at reference cycle 60 from the loop's own lock; the
+       bench fails when the error's trend over the eight cycles before the
+       step is 0.2 ps a cycle or more, in the transistors or in the model,
+       which steps from its own lock in the same run. No lock preset is
+       left, so its time step no longer touches the step; START_DRIFT is
+       0.5 mV. The model bench fits the same 26 cycles after the step,
+       which closes the gap between its decay and the loop bench's model
+       (design notes).
+     - Loop bench in the CI sign-off run of 9cf06de: trend before the step
+       0.030, 0.091 and 0.095 ps a cycle on transistors (0.000, 0.029 and
+       0.000 in the model) at tt, ss_hot and ff_cold; agreement 8.8%,
+       6.4% and 9.4%; step decay 23.71, 34.23 and 18.42 ns on transistors
+       (6.71, 4.65 and 8.64 MHz) against 23.62, 34.03 and 16.69 ns in the
+       model; model bench bandwidth 6.74, 4.69 and 9.54 MHz. Tests of the
+       trend's limit, both signs and its window in tests/test_agreement.py.
    * - 24
      - At ff_hot_low the search keeps band 15 and the loop locks at
        0.604 V, 64 mV under vfast. The dummy buffer's mirror leaves about
@@ -373,10 +382,19 @@ the blocks were built.
        ff_cold's mismatch spread the crossing reaches about −32 ps.
      - breaks static_phase_mismatch at a crossing inside the
        specification's conditions
-     - The dummy buffer keeps its headroom and an offset within 1 mV from
-       vlo to vhi at every corner and crossing, and the offset bench
-       searches zero net charge at the vctrl where the loop locks.
-     - Not yet covered. Same next change as finding 23.
+     - The dummy buffer's mirror is a low-voltage cascode with its own
+       bias, and a slow amplifier trims its offset. The offset bench finds
+       the lock point (band search at vfast, secant steps on vctrl) and
+       searches zero net charge there. Own row pump_dummy_offset on the
+       new pump_window bench.
+     - CI sign-off run of 9cf06de: pump_dummy_offset 0.24, 0.26 and
+       0.22 mV at tt, ss_hot and ff_cold; static_phase_mismatch 3σ −18.1
+       to 16.9, −20.0 to 22.5 and −22.6 to 21.4 ps at the lock point.
+       make crossings on 3924971: dummy within 0.24 and 0.86 mV from vlo
+       to vhi at ss_cold and ff_hot_low, offset bench 0.69 and 3.67 ps,
+       closed loop at ff_hot_low locked with 1.98 ps of static phase
+       (10.97 before) and agreement 10.0%; the model's fits held at both
+       crossings (doc/crossings.rst).
    * - 25
      - At ss_cold the pump's up and down currents match within 0.002% up
        to 0.82 V, then part (12.6% at 0.85 V, inside the window up to
@@ -384,9 +402,18 @@ the blocks were built.
        charge falls from 0.26 to −0.09 fC over 24 cycles without
        settling, so the loop bench fails there in the model's pump fit.
      - the match from vlo to vhi is not met; a slow mode at a crossing
-     - p2 kept saturated under the vctrl-gated cascode up to vhi, and the
-       trim settled within a few cycles over the window.
-     - Not yet covered. Same next change as finding 23.
+     - The up and replica cascodes take their gates from a fixed bias, so
+       p2 keeps about 0.3 V to vhi. Own row pump_match on the pump_window
+       bench, which also prints the net charge a cycle after a vctrl step
+       at three points of the window.
+     - CI sign-off run of 9cf06de: pump_match 0.0031%, 0.0056% and
+       0.0031%. make crossings on 3924971: 0.0028% at ss_cold from vlo to
+       vhi; the closed loop there locked with 1.34 ps of static phase,
+       12.0 ps of deterministic jitter (22.2 before) and agreement 16.2%,
+       and the model's pump fit held. Partly covered: after a vctrl step
+       the net charge keeps a slow tail of 0.1 to 0.2 fC over 50 ns, from
+       the replica loop, which the pending list holds as
+       pump_trim_settle.
    * - 26
      - measure.lock_figures paired each held t0 edge with the nearest t8
        edge, so a line locked at two periods read locked = 1.

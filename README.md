@@ -15,31 +15,33 @@ bias (beta multiplier) ─► cp_opamp (pump replica amplifier)
 
 ## Results
 
-Every figure below comes from the CI sign-off run of 2026-12-22 (`.ci/run` on a clean clone of commit 90efd1d with an empty HOME, which runs `signoff run signoff/edge_combiner.toml` and `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads, except that the edge combiner is its netlist extracted from the layout (Magic, capacitance only) in every bench that holds it: duty, combiner, loop and the model's block runs. "Schematic, extracted combiner" marks the rows whose benches hold it. "Model" figures come from the model fed by block simulations on those netlists at the same corner, and "flow" figures from the stock OpenROAD flow's routed guisca_ctrl. Both configurations ended in SIGNOFF PASS in that run. The items still on signoff/pending are the project's own: the crossings' pump cases and the line's input dummy stage.
+Every figure below comes from the CI sign-off run of 2026-12-22 (`.ci/run` on a clean clone of commit 9cf06de with an empty HOME, which runs `signoff run signoff/edge_combiner.toml` and `signoff run signoff/guisca.toml`). "Schematic" figures are ngspice on the hand-written netlists with estimated wire loads, except that the edge combiner is its netlist extracted from the layout (Magic, capacitance only) in every bench that holds it: duty, combiner, loop and the model's block runs. "Schematic, extracted combiner" marks the rows whose benches hold it. "Model" figures come from the model fed by block simulations on those netlists at the same corner, and "flow" figures from the stock OpenROAD flow's routed guisca_ctrl. Both configurations ended in SIGNOFF PASS in that run. The items still on signoff/pending are the project's own: the pump's slow settling after a vctrl step and the line's input dummy stage.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | band_low | at most 4.55 ns | schematic | 3.22 ns | 4.21 ns | 2.43 ns | met |
 | band_high | at least 5.56 ns | schematic | 9.13 ns | 12.69 ns | 6.19 ns | met |
 | band_overlap | at least 1 ps | schematic | 1191 ps | 1366 ps | 927 ps | met |
-| bandwidth, small-signal at lock | 4 to 12 MHz | model | 7.52 MHz | 5.46 MHz | 10.40 MHz | met |
+| bandwidth, small-signal at lock | 4 to 12 MHz | model | 6.74 MHz | 4.69 MHz | 9.54 MHz | met |
 | lock_time | at most 4 µs | model | 1.05 µs | 1.02 µs | 1.09 µs | met |
 | ratio_settle | at most 2 cycles | model | 1.60 | 1.63 | 1.58 | met |
-| random_jitter (estimate) | at most 10 ps | model | 3.37 ps | 3.22 ps | 3.84 ps | met |
+| random_jitter (estimate) | at most 10 ps | model | 3.38 ps | 3.25 ps | 3.84 ps | met |
 | lock_tt, lock | locked | schematic, extracted combiner | 1 | 1 | 1 | met |
-| static_phase | at most 30 ps | schematic, extracted combiner | 0.8 ps | 0.2 ps | 1.3 ps | met |
-| static_phase_mismatch, 10 samples, 3σ about the mean | at most 30 ps | schematic | −21.2 to 23.8 ps | −20.6 to 25.0 ps | −18.1 to 18.9 ps | met |
-| power | at most 8 mW | schematic, extracted combiner | 6.89 mW | | | met |
-| model_agreement | at most 20% | model and schematic, extracted combiner | 7.0% | 5.3% | 15.8% | met |
-| loop_overshoot, from 300 ps short | at most 5% | schematic, extracted combiner | 0.20% | 0.19% | 0.11% | met |
-| held_drift, trend over the held cycles | at most 0.2 ps a cycle | schematic, extracted combiner | 0.051 | 0.066 | 0.029 | met |
-| deterministic_jitter, stretch | at most 40 ps | schematic, extracted combiner | 9.6 ps | 7.3 ps | 8.5 ps | printed, gates nothing |
+| static_phase | at most 30 ps | schematic, extracted combiner | 0.1 ps | 2.1 ps | 0.6 ps | met |
+| static_phase_mismatch, at the lock point, 10 samples, 3σ about the mean | at most 30 ps | schematic | −18.1 to 16.9 ps | −20.0 to 22.5 ps | −22.6 to 21.4 ps | met |
+| power | at most 8 mW | schematic, extracted combiner | 7.09 mW | | | met |
+| model_agreement | at most 20% | model and schematic, extracted combiner | 8.8% | 6.4% | 9.4% | met |
+| loop_overshoot, from 300 ps short | at most 5% | schematic, extracted combiner | 0.09% | 0.28% | 0.27% | met |
+| held_drift, trend over the held cycles | at most 0.2 ps a cycle | schematic, extracted combiner | 0.028 | 0.098 | 0.090 | met |
+| pump_match, up against down from vlo to vhi | at most 1% | schematic | 0.0031% | 0.0056% | 0.0031% | met |
+| pump_dummy_offset, idle dummy against vctrl from vlo to vhi | at most 1 mV | schematic | 0.24 mV | 0.26 mV | 0.22 mV | met |
+| deterministic_jitter, stretch | at most 40 ps | schematic, extracted combiner | 8.7 ps | 6.0 ps | 9.2 ps | printed, gates nothing |
 | logic_failures, logic_cases | 0, at least 7 | model around guisca_ctrl | 0, 14 | | | met |
 | route_violations | 0 | flow | 0 | | | met |
 | setup_slack_slow, setup_slack_fast, 5% derate | at least 0 ns | flow | 0.203 ns at slow, 1.235 ns at fast | | | met |
 | hold_slack_slow, hold_slack_fast, 5% derate | at least 0 ns | flow | 0.199 ns at slow, 0.080 ns at fast | | | met |
 | logic_power, estimate at tt_025C_1v80, activity 0.1 | | flow | 0.548 mW | | | printed, gates nothing |
-| total_power_mw, goal: power plus logic_power | at most 8 mW | schematic and flow | 7.441 mW | | | met |
+| total_power_mw, goal: power plus logic_power | at most 8 mW | schematic and flow | 7.637 mW | | | met |
 
 The duty rows and the project's own rows run at five corners (duty and combiner rows on the extracted combiner):
 
@@ -54,34 +56,37 @@ The duty rows and the project's own rows run at five corners (duty and combiner 
 
 With the line 30 ps long one cycle in four is 30 ps short in its high time in one TPL state and in its low time in the other (48.8% and 51.2% before any mismatch), so under mismatch the lowest and the highest cycle are judged apart. Over the 10 samples the lowest cycle has a mean of 48.49% and a σ of 0.52%, the highest a mean of 51.37% and a σ of 0.25%. The worst cycle of the worse state, which took either side of 50% from sample to sample, is printed as duty_pct and judged only at the corners.
 
-The loop is first-order on transistors: the start decay overshoots by 0.2% at most at the three corners, and the time constants of the model and the transistors agree within 7.0% at tt and ss_hot and 15.8% at ff_cold (same run):
+The loop is first-order on transistors: the start decay overshoots by 0.3% at most at the three corners, and the time constants of the model and the transistors agree within 8.8%, 6.4% and 9.4% at tt, ss_hot and ff_cold (same run). The period step comes at reference cycle 60 of the same run, from the loop's own lock:
 
 | Decay | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| from 300 ps short, model against transistors | 24.9 against 23.3 ns | 35.6 against 34.0 ns | 19.5 against 19.1 ns |
-| after the 50 ps period step, model against transistors | 22.1 against 22.9 ns | 33.6 against 35.5 ns | 15.8 against 18.8 ns |
-| small-signal bandwidth after the step, transistors | 6.95 MHz | 4.49 MHz | 8.47 MHz |
-| first held cycle of the start run | 26 | 34 | 23 |
+| from 300 ps short, model against transistors | 25.95 against 23.84 ns | 36.46 against 34.29 ns | 20.21 against 19.85 ns |
+| after the 50 ps period step, model against transistors | 23.62 against 23.71 ns | 34.03 against 34.23 ns | 16.69 against 18.42 ns |
+| small-signal bandwidth after the step, transistors | 6.71 MHz | 4.65 MHz | 8.64 MHz |
+| first held cycle | 29 | 39 | 25 |
+| trend of the error over the eight cycles before the step, transistors and model | 0.030 and 0.000 ps a cycle | 0.091 and 0.029 ps a cycle | 0.095 and 0.000 ps a cycle |
+| vctrl at lock | 0.7449 V | 0.6857 V | 0.6737 V |
 
-At ff_cold the transistors' step decay is 18.8 ns against 16.9 ns in the run of 6d5275f, while the model's stayed at 15.8 ns (16.0 before). In the five cycles before the step the transistors' error rises from −5.2 to 19.1 ps while the model's stays under 5 ps, and that start-up error is still decaying inside the fitted window; the change came with the larger detector stack on every tap and the drawn combiner, and its cause is not probed. The band search on transistors and the model bench's search keep the same band at each corner (10, 3 and 15). The line_bias amplifier that holds vfast restores it within two cycles, so the line follows vctrl through a lag of 3.05 ns at tt (2.6% of the response at 14.5 ns), 3.1 ns at ff_cold and 4.8 ns at ss_hot (4.3% at 46.6 ns, where it was 19.0% at 43 ns in the CI run of 462bd2a; same run otherwise; design notes).
+The model bench's bandwidth row reads the model's decay over the same 26 cycles after the step, so at ss_hot it gives 34.03 ns (4.69 MHz) as the loop bench's model does; over 58 cycles the same model read 29.2 ns, because a tail of a few ps settles more slowly and a longer record moves the fitted final value (design notes). The band search on transistors and the model bench's search keep the same band at each corner (10, 3 and 15).
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The plot is the start run of the tt loop bench above (benches/plot_lock.py on its start_trace.txt; make loop-tt makes the same plot from a fresh run): t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl.
+The plot is the tt loop bench's run above (benches/plot_lock.py on its start_trace.txt; make loop-tt makes the same plot from a fresh run): t8 minus t0 at each reference edge, with the ±50 ps lock window shaded, and vctrl, from 300 ps short through the held cycles to the period step at 300 ns.
 
-Time of the same run on 8 cores: 29.8 minutes from start to end and 170.1 CPU-minutes (user and system time of `.ci/run`, 168.6 of them user time), against the aim of 40 minutes and 180 CPU-minutes. guisca's sign-off took 23.1 minutes for the rows and 6.3 for the faults, and the edge combiner's configuration under a minute. The CI run of 792969b, without the flow, took 35.2 minutes and 182.1 CPU-minutes with the same transistor benches and figures: the machine's load moves the CPU time by about a tenth between runs of the same benches, so the aim is met with little margin. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
+Time of the same run on 8 cores: 32.4 minutes from start to end and 172.4 CPU-minutes (user and system time of `.ci/run`, 171.1 of them user time), against the aim of 40 minutes and 180 CPU-minutes. guisca's sign-off took 25.5 minutes for the rows and 6.6 for the faults, and the edge combiner's configuration under a minute. Against the CI run of 90efd1d (29.8 minutes, 170.1 CPU-minutes), the single closed-loop run saved 11 CPU-minutes in the loop bench, and the offset bench's lock point and the new pump took them back: the offset runs' wall time went from 22.1 to 42.0 minutes. The machine's load moves the CPU time by about a tenth between runs of the same benches, so the aim is met with little margin. The command benches print their own CPU time; for the deck benches the table gives the minutes from each run's deck to its log, summed over the runs, which is wall time on a machine loaded to about 10 runs on 8 cores, not CPU time.
 
 | Bench | Runs | tt | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| loop, CPU, both closed-loop runs and the model beside them | 3 | 23.6 min | 22.0 min | 26.7 min | 72.3 min |
-| loop, start to end | | 15.5 min | 14.7 min | 17.8 min | |
-| model, CPU | 3 | 3.5 min | 3.5 min | 4.4 min | 11.4 min |
-| offset, wall, 10 samples a corner, two runs a sample | 30 | | | | 22.1 min, longest 1.4 min |
-| duty, wall, 10 samples at tt and five corners | 15 | | | | 21.0 min, longest 2.3 min |
-| line, wall, five corners | 5 | | | | 21.3 min, longest 5.9 min |
-| combiner, wall, five corners | 5 | | | | 6.0 min, longest 1.3 min |
+| loop, CPU, the closed-loop run and the model beside it | 3 | 19.2 min | 18.9 min | 23.1 min | 61.2 min |
+| loop, start to end | | 17.2 min | 17.0 min | 20.7 min | |
+| model, CPU | 3 | 3.8 min | 3.5 min | 4.5 min | 11.8 min |
+| offset, wall, 10 samples a corner, lock point and two skew runs a sample | 30 | | | | 42.0 min, longest 2.2 min |
+| duty, wall, 10 samples at tt and five corners | 15 | | | | 16.3 min, longest 1.6 min |
+| line, wall, five corners | 5 | | | | 18.4 min, longest 5.2 min |
+| combiner, wall, five corners | 5 | | | | 4.5 min, longest 1.0 min |
+| pump_window, wall, three corners | 3 | | | | 2.5 min, longest 0.9 min |
 | combiner of edge_combiner.toml, wall, five corners, extracted | 5 | | | | under 0.1 min |
-| flow, no corner, NUM_CORES = 2 | 1 | | | | 3.2 min wall, 2.7 CPU-minutes |
+| flow, no corner, NUM_CORES = 2 | 1 | | | | 2.8 min wall |
 | logic, no corner | 1 | | | | under 1 min |
 
 The planted faults, each a patch applied to a copy, were all caught in the same run:
@@ -90,7 +95,7 @@ The planted faults, each a patch applied to a copy, were all caught in the same 
 |---|---|---|
 | layout_missing_a37_via (edge_combiner.toml) | the via1 from the a37 inverter's output onto its wire to the second level left out of the layout script | lvs, 47 nets in the layout against 46 |
 | logic_ignores_long | the band search reads late and ignores long | logic_failures, 2 failures |
-| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 16.57 MHz at ff_cold |
+| pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 14.81 MHz at ff_cold |
 | t8_buffer_on_dummy | the t8 tap buffer on the output dummy stage, so t0 to t8 spans nine stages | band_low, 4.70 ns at ss_hot |
 
 ## Edge combiner layout
@@ -181,6 +186,12 @@ The period step is taken from the loop's own lock. The held cycles must end befo
 | agreement_pct | the time constants of the decay of t8 minus t0 from 300 ps short (up to the end of the held cycles) and after the period step (from the third cycle after it), each fitted with an exponential and its own final value over at least three time constants (benches/decay.py), in the model against the transistors; the worse difference in percent of the transistors' |
 
 The transient uses trap integration with a 12.5 ps maximum step, 100 steps an output cycle. Over the first two cycles this step puts t8 about 5 ps later than a 3.125 ps step does, so the phase figures carry about 5 ps of integration error.
+
+## Pump and offset benches
+
+The pump_window bench (benches/pump_window.sp) holds one charge pump on its own line_bias. vlo is the highest vctrl at which the converter adds under 1% to the pump reference current at 0 V, found by halving, and vhi is vfast + 0.1 V. Sweeps from 0.3 to 1.0 V in 20 mV steps give the up and down currents and the idle offset of dummy, with both switches steered to dummy; the rows take the worst of each over the sweep points from vlo to vhi, both ends interpolated. The bench then steps vctrl by 10 mV at three points of the window with the reset overlap pulses running and prints the net charge a cycle after each step, with trim_settle_cycles as the first cycle from which every later cycle lies within 0.05 fC of the last two.
+
+The offset bench (benches/offset.sp) finds the lock point before it searches the skew. The band search at vfast keeps the largest band whose line is at most 100 ps longer than a period, halving the code as the logic does, and secant steps on vctrl bring that band's line within 20 ps of one period. The line is taken as eight times one delay_stage that a stage drives and that a stage and a tap buffer load, because a whole delay_line in the deck doubled the bench's CPU time. This proxy reads the line a little short, so its lock point lies up to 7 mV under a whole line's and up to 10 mV under the closed loop's (nominal offset runs at five corners while the bench was changed). The skew search then runs at that vctrl with the band's plates on the stages that load the line nodes.
 
 ## Logic and model
 
