@@ -38,7 +38,7 @@ xn8 replica_sink trim vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=2 ad=3.48 
 
 * up cascode bias
 xp14 cascode_diode cascode_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near the density of p7
-xr3 cascode_diode cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=25 $ about 26 kohm
+xr3 cascode_diode cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=25 $ about 26 kohm, its drop is most of the 0.3 v across p2
 xn14 cascode_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the bias reference, fixed current
 xc3 cascode_gate vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pf, holds the gates through the switch edges
 
