@@ -51,18 +51,14 @@ crossings:
 	mkdir -p build/crossings
 	rm -f build/crossings/status.log
 	failed=0; \
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2 > build/crossings/$$bench.log 2>&1; \
+	run() { \
+	  signoff sim sweeps/crossings.toml $$1 --corner $$2 $$3 -j 2 > build/crossings/$$1.log 2>&1; \
 	  status=$$?; \
-	  echo "$$bench: exit $$status" >> build/crossings/status.log; \
+	  echo "$$1: exit $$status" >> build/crossings/status.log; \
 	  [ $$status -eq 0 ] || failed=1; \
-	done; \
-	for bench in $(LOCK_CROSSING_BENCHES); do \
-	  signoff sim sweeps/crossings.toml $$bench --corner $(LOCK_CROSSINGS) --samples 0 -j 2 > build/crossings/$$bench.log 2>&1; \
-	  status=$$?; \
-	  echo "$$bench: exit $$status" >> build/crossings/status.log; \
-	  [ $$status -eq 0 ] || failed=1; \
-	done; \
+	}; \
+	for bench in $(CROSSING_BENCHES); do run $$bench $(CROSSINGS); done; \
+	for bench in $(LOCK_CROSSING_BENCHES); do run $$bench $(LOCK_CROSSINGS) "--samples 0"; done; \
 	cat build/crossings/status.log; \
 	exit $$failed
 
