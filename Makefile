@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/guisca.toml
 LOOP_TT = build/signoff/guisca.sim.loop/spec/loop/tt
 
-.PHONY: tools test lint synth flow reset-test loop-tt crossings signoff layout layout-plot
+.PHONY: tools test lint synth flow reset-test loop-tt jitter-plot crossings signoff layout layout-plot
 
 tools:
 	command -v ngspice
@@ -39,6 +39,12 @@ reset-test:
 loop-tt:
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(LOOP_TT)/start_trace.txt doc/lock_tt.png --title "from 300 ps short, then a 50 ps period step, tt (make loop-tt)"
+
+JITTER = build/jitter/spec/model
+
+jitter-plot:
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_cold -j 3 --out build/jitter
+	$(PYTHON) benches/plot_jitter.py doc/jitter_sources.png tt=$(JITTER)/tt ss_hot=$(JITTER)/ss_hot ff_cold=$(JITTER)/ff_cold --title "random-jitter estimate from the model bench (make jitter-plot)"
 
 # block benches at the crossings of the specification's ranges, outside CI, and the offset and
 # loop benches at the two crossings where the lock point moves furthest (nominal, no mismatch)
