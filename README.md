@@ -98,6 +98,10 @@ The planted faults, each a patch applied to a copy, were all caught in the same 
 | pump_reference_short | the pump's up reference diode at six of its eight fingers, so both pump currents rise by a third | bandwidth, 14.81 MHz at ff_cold |
 | t8_buffer_on_dummy | the t8 tap buffer on the output dummy stage, so t0 to t8 spans nine stages | band_low, 4.70 ns at ss_hot |
 
+### Release runs
+
+`signoff run signoff/edge_combiner.toml --release` on commit 3aa6670 ended in SIGNOFF PASS. `signoff run signoff/guisca.toml --release` on commit 9ad75f0 ended in SIGNOFF FAIL: the loop bench at ff_cold passed its 30-minute time-out and gave no value, because that run shared the 8 cores with a whole `.ci/run` of the same commit (43.7 minutes wall, 143.6 CPU-minutes of user time). That `.ci/run` failed in the same way. Neither verdict says anything of the design's rows; both runs must be made again one at a time.
+
 ## Edge combiner layout
 
 The edge combiner with its TPL is the one drawn block. layout/edge_combiner.tcl places the kit's own device generators in Magic and wires them by hand; `make layout` writes build/layout/edge_combiner.gds. The AND tree is one row, vss at the bottom, nmos, three metal2 tracks, pmos and vdd. The (1,5) and (4,8) gates mirror the (3,7) and (2,6) gates about the block's centre line, each second-level gate sits halfway between its two inputs, and the last gate sits on the centre line, so the four pairs see the same wiring. The TPL is a second row above it, with its n and p rows mirrored about the latch's own tracks. In the CI run's extracted netlist the wiring capacitance of p1 to p8 is 2.78 to 2.89 fF, a15, a26, a37 and a48 lie within 0.08 fF of each other, and a1537 and a2648 within 0.02 fF.
@@ -154,6 +158,7 @@ The line current is a floor I0 plus (vctrl − Vgs)/R from a converter degenerat
 | `make test` | Verilator lint and Yosys synthesis of guisca_ctrl, the Icarus reset test, and the tests of the measurement code |
 | `make flow` | runs guisca_ctrl through the stock OpenROAD flow into build/flow and prints its figures |
 | `make loop-tt` | runs the closed loop on transistors at the typical corner and writes doc/lock_tt.png |
+| `make jitter-plot` | runs the model bench at tt, ss_hot and ff_cold and writes doc/jitter_sources.png |
 | `make crossings` | block benches at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI |
 | `make layout` | builds the edge combiner's layout from layout/edge_combiner.tcl into build/layout |
 | `make layout-plot` | draws doc/edge_combiner_layout.png from that layout |
@@ -229,4 +234,4 @@ In the CI run of 90efd1d synthesis gave 320 cells (3198 µm²), routed with no v
 | sweeps/ | the crossings configuration, run by make crossings outside CI |
 | tests/ | tests of the measurement code; tests/cases/ holds the inputs written here, tests/faults/ the planted faults |
 | signoff/ | guisca.toml, edge_combiner.toml, the locked limits and the pending list |
-| doc/ | registers, model, design review, design notes, the lock plot and the layout plot |
+| doc/ | datasheet, registers, model, design review, design notes, the lock, jitter and layout plots |
