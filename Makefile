@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/guisca.toml
 LOOP_TT = build/signoff/guisca.sim.loop/spec/loop/tt
 
-.PHONY: tools test lint synth flow reset-test loop-tt jitter-plot crossings signoff layout layout-plot
+.PHONY: tools test lint synth flow reset-test loop-tt jitter-plot supply crossings signoff layout layout-plot
 
 tools:
 	command -v ngspice
@@ -45,6 +45,13 @@ JITTER = build/jitter/spec/model
 jitter-plot:
 	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_cold -j 3 --out build/jitter
 	$(PYTHON) benches/plot_jitter.py doc/jitter_sources.png tt=$(JITTER)/tt ss_hot=$(JITTER)/ss_hot ff_cold=$(JITTER)/ff_cold --title "random-jitter estimate from the model bench (make jitter-plot)"
+
+# supply sensitivity for the datasheet, outside CI
+SUPPLY_TT = build/supply/spec/supply/tt
+
+supply:
+	signoff sim sweeps/datasheet.toml supply --corner tt --out build/supply
+	grep -E '^(locked|static_phase_ps|power_mw|step_trend_ps|held_error_ps|supply_[a-z_]+|settled_[a-z_]+|cpu_min) = ' $(SUPPLY_TT)/command.log
 
 # block benches at the crossings of the specification's ranges, outside CI, and the offset and
 # loop benches at the two crossings where the lock point moves furthest (nominal, no mismatch)

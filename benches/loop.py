@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import dataclasses
 import os
 import resource
@@ -35,6 +36,13 @@ STEP_SKIP = 2
 HELD_CYCLES = 20
 TREND_CYCLES = 8
 TREND_LIMIT = 0.2e-12
+
+# With --supply-step-mv the IP's supply steps down in place of the period step. Its edge starts
+# mid-cycle, away from the t0 and tap 8 edges, so that the first error it moves is the one at the
+# next t0 edge, as with the period step.
+SUPPLY_EDGE = 1e-9
+SETTLED_CYCLES = 8
+
 # The sampler registers a decision on the t0 edge after the one it judges, and the first
 # edge through the line starts from rest, so the decision on the second edge is read,
 # after the fourth t0 edge and its flop's clock to output.
@@ -74,9 +82,10 @@ class BenchError(RuntimeError):
 
 
 class Bench:
-    def __init__(self, folder, vdd):
+    def __init__(self, folder, vdd, supply_step=None):
         self.folder = folder
         self.vdd = vdd
+        self.supply_step = supply_step
         self.log = []
         self.excess = {}
         header = os.environ.get("SIGNOFF_HEADER")
@@ -91,10 +100,10 @@ class Bench:
         (folder / "ip.spice").write_text(spice.unique_subckts(cells))
         self.includes = [header, str(folder / "ip.spice")] + [str(path) for path in levels]
 
-    def deck(self, name, body, control=()):
+    def deck(self, name, body, control=(), supply=None):
         lines = [f"guisca {name}"]
         lines += [f".include {path}" for path in self.includes]
-        lines += [f"vip vdd 0 {self.vdd}", DUT, f"cload clk_out 0 {LOAD}",
+        lines += [f"vip vdd 0 {supply or self.vdd}", DUT, f"cload clk_out 0 {LOAD}",
                   f"rsource ref_source ref_in {SOURCE_OHMS}", body, ".options method=trap klu"]
         if control:
             lines += [".control", *control, ".endc"]
@@ -115,6 +124,13 @@ class Bench:
             points.append(f"{fall:.6e} {self.vdd} {fall + EDGE:.6e} 0")
             start += period
         return "vref ref_source 0 pwl(" + " ".join(points) + ")"
+
+    def supply(self, cycle, stretch):
+        """The IP's supply, down by the supply step from the middle of the cycle on, and the time
+        its edge starts."""
+        at = (1.0 + cycle) * PERIOD + stretch
+        low = self.vdd - self.supply_step
+        return f"pwl(0 {self.vdd} {at:.6e} {self.vdd} {at + SUPPLY_EDGE:.6e} {low:.6g})", at
 
     def logic(self, band, enables):
         lines = [f"vb{bit} b{bit} 0 dc {self.vdd if band >> bit & 1 else 0}" for bit in range(4)]
@@ -154,7 +170,8 @@ class Bench:
                 seed = [(vfast, self.second_delay(session, band, vfast, "preset_fast"))]
             short, gain, points = self.preset(session, band, PERIOD - SHORT, seed, "preset_short")
             short = (short, self.excess[band, points[-1][0]])
-            runs.append(self.start_loop("start", band, short, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT))
+            name = "supply" if self.supply_step else "start"
+            runs.append(self.start_loop(name, band, short, STEP_AT + AFTER_STEP_CYCLES, step_at=STEP_AT))
         finally:
             session.close()
         self.log.append(f"first edge from rest longer than the second by {short[1] * 1e12:.1f} ps 300 ps short")
@@ -237,16 +254,18 @@ class Bench:
         stretched by the excess that the preset measured at that vctrl.
         """
         vctrl, excess = preset
-        body = "\n".join([self.reference(cycles + 2, step_at=step_at, step=PERIOD_STEP, stretch=excess),
+        supply, supply_at = self.supply(step_at, excess) if self.supply_step else (None, None)
+        period_step = 0.0 if self.supply_step else PERIOD_STEP
+        body = "\n".join([self.reference(cycles + 2, step_at=step_at, step=period_step, stretch=excess),
                           self.logic(band, X4_TAPS),
                           ".ic " + " ".join([f"v(xdut.vctrl)={vctrl:.5f}"] + [f"v({node})={self.vdd}" for node in HELD_PFD])])
         deck = self.deck(name, body, control=[
             "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
             f"save {' '.join(LOOP_PROBES)}", f"tran 1p {(cycles + 1) * PERIOD:.6e} 0 {LOOP_STEP:.2e}",
-            f"wrdata {self.folder / (name + '.txt')} {' '.join(LOOP_PROBES)}"])
+            f"wrdata {self.folder / (name + '.txt')} {' '.join(LOOP_PROBES)}"], supply=supply)
         log = open(self.folder / f"{name}.log", "w")
         process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT)
-        return Run(name, vctrl, deck, log, process)
+        return Run(name, vctrl, deck, log, process, supply_at)
 
     def closed_loop(self, run):
         """The run's record: its edges, supply current and the error at each t0 edge."""
@@ -271,12 +290,13 @@ class Bench:
         self.log.append(f"{run.name}: first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps")
         return record
 
-    def held_figures(self, record):
-        """Lock figures over the held cycles before the period step, the cycle they start at, and
-        the index of the first error after the step."""
+    def held_figures(self, record, step=None):
+        """Lock figures over the held cycles before the step, the cycle they start at, and the index
+        of the first error after the step (the period step unless given)."""
         errors = record["errors"]
         kept = record["kept"]
-        step = step_index(np.concatenate(([PERIOD], np.diff(kept))), HELD_CYCLES + 1)
+        if step is None:
+            step = step_index(np.concatenate(([PERIOD], np.diff(kept))), HELD_CYCLES + 1)
         before = errors[:step]
         start = held_start(before)
         settled = start is not None
@@ -311,6 +331,7 @@ class Run:
     deck: pathlib.Path
     log: object
     process: subprocess.Popen
+    supply_at: float = None
 
 
 def trend(errors):
@@ -356,6 +377,17 @@ def step_index(periods, held):
     return int(short[0])
 
 
+def supply_index(kept, at, held):
+    """Index of the first error taken after the supply step starts at time at, which must come
+    after held errors."""
+    after = np.flatnonzero(np.asarray(kept, dtype=float) > at)
+    if not len(after):
+        raise BenchError("no error after the supply step in the record")
+    if after[0] < held:
+        raise BenchError(f"the supply step comes {after[0]} cycles into the record, before {held} cycles")
+    return int(after[0])
+
+
 def step_trend(errors, step):
     """Trend of the errors over the cycles just before the step, which must lie under the
     limit."""
@@ -384,21 +416,39 @@ def agreement(model, transistors):
     return max(abs(m - t) / t for m, t in zip(model, transistors)) * 100
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--supply-step-mv", type=float,
+                        help="step the IP's supply down by this much in place of the period step, with no model run")
+    args = parser.parse_args(argv)
+    if args.supply_step_mv is not None and not args.supply_step_mv > 0:
+        parser.error("--supply-step-mv must be above 0")
+    supply_step = args.supply_step_mv * 1e-3 if args.supply_step_mv is not None else None
+
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     bench = None
     runs = []
     try:
-        bench = Bench(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")))
+        bench = Bench(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")), supply_step)
         band, vfast, short, gain = bench.line_session(runs)
-        model = bench.model_run(band, short[0])
-        record = bench.closed_loop(runs[0])
-        figures, end, step = bench.held_figures(record)
-        model_at = step_index(model.period, end)
-        trends = (step_trend(record["errors"], step), step_trend(model.error, model_at))
-        transistor_taus = (decay.settling(record["errors"][:end], PERIOD).tau,
-                           transistor_step(record["kept"], record["errors"], end).tau)
-        model_taus = (decay.settling(model.error[:end], PERIOD).tau, model_step(model, end).tau)
+        if supply_step:
+            record = bench.closed_loop(runs[0])
+            step = supply_index(record["kept"], runs[0].supply_at, HELD_CYCLES + 1)
+            figures, end, step = bench.held_figures(record, step)
+            if end > step:
+                raise BenchError(f"the held cycles end at {end}, after the supply step at {step}")
+            trends = (step_trend(record["errors"], step),)
+            held_error = float(np.mean(record["errors"][end - HELD_CYCLES:end]))
+            response = measure.step_response(record["errors"][step:], held_error, supply_step, SETTLED_CYCLES)
+        else:
+            model = bench.model_run(band, short[0])
+            record = bench.closed_loop(runs[0])
+            figures, end, step = bench.held_figures(record)
+            model_at = step_index(model.period, end)
+            trends = (step_trend(record["errors"], step), step_trend(model.error, model_at))
+            transistor_taus = (decay.settling(record["errors"][:end], PERIOD).tau,
+                               transistor_step(record["kept"], record["errors"], end).tau)
+            model_taus = (decay.settling(model.error[:end], PERIOD).tau, model_step(model, end).tau)
     except Exception as error:
         for run in runs:
             if run.process.poll() is None:
@@ -424,16 +474,26 @@ def main():
     print(f"locked = {figures['locked']}")
     print(f"held_start_cycle = {figures['held_start_cycle']}")
     print(f"step_trend_ps = {abs(trends[0]) * 1e12:.3f}")
-    print(f"step_trend_model_ps = {abs(trends[1]) * 1e12:.3f}")
+    if not supply_step:
+        print(f"step_trend_model_ps = {abs(trends[1]) * 1e12:.3f}")
     for name in ("static_phase_ps", "worst_phase_ps", "power_mw", "dj_pp_ps", "out_period_ps", "held_drift_ps",
                  "overshoot_pct"):
         print(f"{name} = {figures[name]:.3f}")
-    for label, model_tau, transistor_tau in zip(("start", "step"), model_taus, transistor_taus):
-        print(f"tau_{label}_model_ns = {model_tau * 1e9:.2f}")
-        print(f"tau_{label}_transistors_ns = {transistor_tau * 1e9:.2f}")
-    print(f"step_bw_model_mhz = {decay.bandwidth(model_taus[1]) / 1e6:.2f}")
-    print(f"step_bw_transistors_mhz = {decay.bandwidth(transistor_taus[1]) / 1e6:.2f}")
-    print(f"agreement_pct = {agreement(model_taus, transistor_taus):.1f}")
+    if supply_step:
+        print(f"supply_step_mv = {args.supply_step_mv:g}")
+        print(f"held_error_ps = {held_error * 1e12:.3f}")
+        print(f"supply_excursion_ps = {response['excursion'] * 1e12:.3f}")
+        print(f"supply_excursion_ps_per_mv = {response['excursion_per_step'] * 1e9:.4f}")
+        print(f"settled_error_ps = {(held_error + response['shift']) * 1e12:.3f}")
+        print(f"settled_shift_ps = {response['shift'] * 1e12:.3f}")
+        print(f"settled_shift_ps_per_mv = {response['shift_per_step'] * 1e9:.4f}")
+    else:
+        for label, model_tau, transistor_tau in zip(("start", "step"), model_taus, transistor_taus):
+            print(f"tau_{label}_model_ns = {model_tau * 1e9:.2f}")
+            print(f"tau_{label}_transistors_ns = {transistor_tau * 1e9:.2f}")
+        print(f"step_bw_model_mhz = {decay.bandwidth(model_taus[1]) / 1e6:.2f}")
+        print(f"step_bw_transistors_mhz = {decay.bandwidth(transistor_taus[1]) / 1e6:.2f}")
+        print(f"agreement_pct = {agreement(model_taus, transistor_taus):.1f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_min = {sum(item.ru_utime + item.ru_stime for item in usage) / 60:.1f}")
     return 0

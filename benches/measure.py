@@ -178,3 +178,21 @@ def interpolate_level(x, y, target):
             return x[index] + (target - y[index]) * (x[index + 1] - x[index]) / (y[index + 1] - y[index])
     raise MeasureError(f"{target:g} is outside the measured range {min(y):g} to {max(y):g}")
 
+
+
+def step_response(errors, reference, step, settled):
+    """Errors from the first after a step: the one furthest from reference, less reference and
+    with its sign, and the mean of the last settled less reference, each also as a magnitude
+    a unit of step."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) <= settled:
+        raise MeasureError(f"{errors.size} errors after the step, more than {settled} needed")
+    if settled < 1 or step == 0:
+        raise MeasureError("the step and the settled count must not be zero")
+    if not np.all(np.isfinite(errors)) or not np.isfinite(reference):
+        raise MeasureError("an error is not finite")
+    deviation = errors - reference
+    excursion = float(deviation[np.argmax(np.abs(deviation))])
+    shift = float(np.mean(errors[-settled:])) - reference
+    return {"excursion": excursion, "excursion_per_step": abs(excursion / step),
+            "shift": shift, "shift_per_step": abs(shift / step)}

@@ -158,6 +158,7 @@ The line current is a floor I0 plus (vctrl − Vgs)/R from a converter degenerat
 | `make test` | Verilator lint and Yosys synthesis of guisca_ctrl, the Icarus reset test, and the tests of the measurement code |
 | `make flow` | runs guisca_ctrl through the stock OpenROAD flow into build/flow and prints its figures |
 | `make loop-tt` | runs the closed loop on transistors at the typical corner and writes doc/lock_tt.png |
+| `make supply` | the closed loop at tt with a 20 mV supply step in place of the period step (sweeps/datasheet.toml), for the datasheet |
 | `make jitter-plot` | runs the model bench at tt, ss_hot and ff_cold and writes doc/jitter_sources.png |
 | `make crossings` | block benches at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI |
 | `make layout` | builds the edge combiner's layout from layout/edge_combiner.tcl into build/layout |
